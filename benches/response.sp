@@ -1,0 +1,39 @@
+Gibrel response at every code
+.include $ROOT/ip/core.sp
+.include $ROOT/ip/gibrel.sp
+.include $ROOT/benches/harness/front_end.sp
+
+.control
+set num_threads=1
+save flag
+let half = supply / 2
+
+* the shunt sits 10 mV under the threshold for three edges, then steps 10 mV over it
+* 0.15 ns after the fourth edge, just past the comparator's aperture
+let step_at = 12.65e-9
+let low_from = 1.5e-9
+let low_to = 12.6e-9
+let rise_by = step_at + 6e-9
+let codes_ok = 0
+let code = 0
+while code lt 16
+.include $ROOT/benches/harness/set_code.ctl
+  let threshold = 20e-3 + 5e-3 * code
+  let shunt_lo = threshold - 10e-3
+  let shunt_hi = threshold + 10e-3
+  let shunt_at = step_at
+.include $ROOT/benches/harness/set_shunt.ctl
+  tran 20p 19.5n
+  meas tran flag_low max v(flag) from=$&low_from to=$&low_to > /dev/null
+  meas tran flag_after find v(flag) at=$&rise_by > /dev/null
+  set probe_low = "$&flag_low"
+  set probe_after = "$&flag_after"
+  destroy all
+  let ok = ($probe_low lt half) and ($probe_after gt half)
+  echo "code $&code: flag $probe_low V under the threshold, $probe_after V 6 ns after the step"
+  let codes_ok = codes_ok + ok
+  let code = code + 1
+end
+echo "codes_ok = $&codes_ok"
+.endc
+.end

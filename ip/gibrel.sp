@@ -1,0 +1,14 @@
+.subckt gibrel vdd vss sensep sensen vref clk code3 code2 code1 code0 flag
+xdivider sensep sensen inp inn vss divider
+xbias vdd vss vbn vcp bias
+xvtoi vdd vss vref vbn vcp iref icas vtoi
+xdac vdd vss iref icas code3 code2 code1 code0 inp inn dac
+xcore vdd vss clk inp inn flag core
+
+* wire loads between blocks
+xwsensep sensep vss cparasitic c=10f
+xwsensen sensen vss cparasitic c=10f
+xwvref vref vss cparasitic c=5f
+xwiref iref vss cparasitic c=5f
+xwicas icas vss cparasitic c=5f
+.ends gibrel
