@@ -41,6 +41,26 @@ Input-pair offset underestimated
    A 4/4 um pair gave 0.76 mV sigma over 20 samples but 1.4 mV over 40. The pair is now 8/4 um
    (0.93 mV over 40 samples).
 
+Comparator and SR latch
+-----------------------
+
+Decision memory from the SR latch
+   With the NOR inputs wired straight to outp and outn, each comparator output was loaded according
+   to the latch state, so the trip point moved by about 0.5 mV against the previous decision and the
+   first edge after reset always went to outp. An inverter now buffers each SR latch input, so both
+   outputs see the same load at every edge.
+
+Stage 2 dominated the offset
+   The first sizing, with narrow fn/fp-driven devices and a wide stage 1 tail, gave 4 to 6 mV of
+   offset sigma, because stage 2 decided while stage 1 had little gain. A starved stage 1 tail,
+   8 um reset devices and a stronger latch brought tt and ss_cold to 1.0 to 1.6 mV. ff_hot stayed
+   at 3.6 mV over six samples.
+
+First-edge bisection read the offset low
+   A bisection on the first edge after the operating point underestimated the ff_hot offset, because
+   that edge does not start from the steady precharged state. Offset is judged with the comp_offset
+   staircase bench, which decides at every edge of a running clock.
+
 Whole front end
 ---------------
 
@@ -60,6 +80,11 @@ Vectors lost between analyses
    A ``let`` after an analysis creates its vector in that analysis's plot, so loop variables went
    stale once the next analysis made a new plot current. Each probe now copies its measurement into
    a shell variable, destroys the plots and continues in the constant plot.
+
+Kickback at the offset bench's source
+   The comparator's kickback through the 6.7 kOhm source makes the node difference 0.85 to 1.15
+   times the source difference, and a coarse ramp lags by about 1.2 mV. The comp_offset record holds
+   the node difference sampled just before each edge, in a coarse and a fine pass.
 
 Measurements printed as figures
    ``meas`` prints ``name = value``, which reads as a figure. Measurements print to /dev/null, and
