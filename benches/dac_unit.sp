@@ -88,7 +88,7 @@ echo "inp 0.70 V: unit $&unit_070 nA"
 echo "inp 0.87 V: unit $&unit_087 nA"
 
 let unit_na = unit_070
-let unit_shift_pct = 100*(unit_087 - unit_054)/unit_070
+let unit_shift_pct = 100*abs(unit_087 - unit_054)/unit_070
 let unit_rout_mohm = 0.33/abs(unit_087 - unit_054)*1e3
 let full_scale_ua = -full_070*1e6
 let full_shift_pct = 100*(full_087 - full_054)/full_070
