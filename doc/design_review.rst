@@ -44,7 +44,8 @@ names the test or run that covers the case, or the step that will bring it.
      - DAC output resistance was budgeted four times too low for the common-mode range of INP.
      - moderate
      - Cascoded units with Rout x Iu >= 66 V a unit at ff_hot.
-     - cm_shift bench at every corner; dac_unit bench prints a unit's current against INP
+     - cm_shift bench at every corner; the dac_unit bench prints a unit's current against INP at
+       every corner, held by the project's rows dac_unit_shift, dac_leakage and dac_inn_current
    * - 6
      - Test mode could read stale or false samples after a code change.
      - serious
