@@ -6,11 +6,9 @@ Gibrel trip shift with the sense common mode
 .control
 set num_threads=1
 save flag
-let half = supply / 2
 let x_tol = 0.1e-3
 
-* trip points at codes 0 and 15 with the rail at 0.9 and at 1.3 V; each probe is an
-* operating point and two clock edges
+* trip points at codes 0 and 15 with the rail at 0.9 and at 1.3 V
 let run_code = vector(2)
 let run_code[1] = 15
 let run_rail = vector(2)
@@ -26,16 +24,7 @@ while run lt 4
   let x_lo = -5e-3
   let x_hi = 5e-3
 .include $ROOT/benches/search/bisect_open.ctl
-  let shunt_lo = threshold + x
-  let shunt_hi = shunt_lo
-  let shunt_at = 1
-.include $ROOT/benches/harness/set_shunt.ctl
-  tran 20p 8n
-  meas tran flag_end find v(flag) at=7.9n > /dev/null
-  set probe_flag = "$&flag_end"
-  destroy all
-  let hit = $probe_flag gt half
-  echo "$&key $&x $&hit" >> record.txt
+.include $ROOT/benches/harness/trip_probe.ctl
 .include $ROOT/benches/search/bisect_close.ctl
   let run = run + 1
 end

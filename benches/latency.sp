@@ -35,28 +35,11 @@ while run lt 3
   let shunt_hi = step_to[run]
 .include $ROOT/benches/harness/set_code.ctl
 .include $ROOT/benches/search/grid_open.ctl
-  let shunt_at = x
-.include $ROOT/benches/harness/set_shunt.ctl
-  let stop = x + 2.5 * period
-  tran 20p $&stop
-  meas tran flag_rise when v(flag)=$&half rise=1 td=$&x > /dev/null
-  set probe_rise = "$&flag_rise"
-  destroy all
-  let tflag = $probe_rise
+.include $ROOT/benches/harness/step_probe.ctl
 .include $ROOT/benches/search/grid_close.ctl
 .include $ROOT/benches/search/bisect_open.ctl
-  let shunt_at = x
-.include $ROOT/benches/harness/set_shunt.ctl
-  let stop = x + 2.5 * period
-  tran 20p $&stop
-  meas tran flag_rise when v(flag)=$&half rise=1 td=$&x > /dev/null
-  set probe_rise = "$&flag_rise"
-  destroy all
-  let tflag = $probe_rise
-  let hit = tflag gt tflag_lo + period / 2
-  if hit gt 0.5
-    let tflag_hit = tflag
-  end
+.include $ROOT/benches/harness/step_probe.ctl
+.include $ROOT/benches/search/step_edge.ctl
 .include $ROOT/benches/search/bisect_close.ctl
   let latency_ns = (tflag_hit - bisect_lo) * 1e9
   let step_ns = bisect_lo * 1e9

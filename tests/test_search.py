@@ -12,8 +12,11 @@ CASES = ROOT / "tests" / "cases"
 
 
 
-def run_case(name, folder):
+def run_case(name, folder, **values):
     deck = (CASES / name).read_text().replace("$ROOT", str(ROOT))
+    for key, value in values.items():
+        deck, count = re.subn(rf"^let {key} = .*$", f"let {key} = {value}", deck, flags=re.M)
+        assert count == 1
     path = folder / name
     path.write_text(deck)
     result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True,
@@ -22,10 +25,13 @@ def run_case(name, folder):
     return result, {key: float(value) for key, value in figures.items()}
 
 
-def test_latency_search_finds_peak_between_grid_points(tmp_path):
-    _, figures = run_case("latency_search.sp", tmp_path)
+# the jump falls early in the grid at one phase and late at the other, so the worst grid
+# point is picked from either end
+@pytest.mark.parametrize("phase", ["1.2345e-9", "3.9876e-9"])
+def test_latency_search_finds_peak_between_grid_points(tmp_path, phase):
+    _, figures = run_case("latency_search.sp", tmp_path, phase=phase)
     assert 5.0 <= figures["latency_ns"] <= 5.01
-    assert figures["grid_ns"] < 4.95
+    assert figures["grid_ns"] < 4.99
 
 
 def test_trip_search_brackets_threshold(tmp_path):

@@ -19,10 +19,7 @@ let grid_step = 0.5e-9
 let grid_latency = tflag_hit - x_hi
 .include $ROOT/benches/search/bisect_open.ctl
   let tflag = phase + period * ceil((x + aperture - phase) / period) + delay
-  let hit = tflag gt tflag_lo + period / 2
-  if hit gt 0.5
-    let tflag_hit = tflag
-  end
+.include $ROOT/benches/search/step_edge.ctl
 .include $ROOT/benches/search/bisect_close.ctl
 let latency_ns = (tflag_hit - bisect_lo) * 1e9
 let grid_ns = grid_latency * 1e9
