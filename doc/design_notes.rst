@@ -67,7 +67,18 @@ Whole front end
 Power over the limit
    The first whole-circuit power run printed 262.5 uW at tt against 250 uW, with 85 uW from the
    rail and 177 uW from vdd. The comparator and SR latch drew 112 uA against a 70 uA budget, and the
-   bias and V-to-I converter 25 uA against 15 uA.
+   bias and V-to-I converter 25 uA against 15 uA. After the comparator was resized for offset, the
+   first whole signoff run printed 320.9 uW.
+
+   Cause: most of the comparator's charge went into a crowbar. The 16 um stage 2 tail, switched on
+   hard by a fast clkb, pulled the latch node up while fn and fp still held the 8 um reset devices
+   on, and the precharge devices recharged the channel charge of a 4 x 20 um input quad every cycle.
+
+   Fix: clkb is now driven from clki through a weak, long pull-down, so the stage 2 tail opens over
+   about 0.2 ns while the reset devices turn off; the quad, the tails, the latch and the reset
+   devices were narrowed. Power is 233.4 uW at tt (schematic, power bench), with offset sigma at
+   most 2.56 mV (ff_hot, 40 samples). The delay stretch goal at ss_cold moved from 0.68 to 1.04 ns.
+   Each attempt is recorded in "Attempts on the power row".
 
 Benches
 -------
