@@ -8,7 +8,8 @@ set num_threads=1
 save flag
 let half = supply / 2
 
-* the shunt sits 10 mV under the threshold for three edges, then steps 10 mV over it
+* the shunt sits one step (5 mV) under the threshold for three edges, then steps one step over it,
+* so each code must trip inside its own step and not at a neighbour's threshold
 * 0.15 ns after the fourth edge, just past the comparator's aperture
 let step_at = 12.65e-9
 let low_from = 1.5e-9
@@ -19,8 +20,8 @@ let code = 0
 while code lt 16
 .include $ROOT/benches/harness/set_code.ctl
   let threshold = 20e-3 + 5e-3 * code
-  let shunt_lo = threshold - 10e-3
-  let shunt_hi = threshold + 10e-3
+  let shunt_lo = threshold - 5e-3
+  let shunt_hi = threshold + 5e-3
   let shunt_at = step_at
 .include $ROOT/benches/harness/set_shunt.ctl
   tran 20p 19.5n

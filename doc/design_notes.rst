@@ -100,3 +100,14 @@ Kickback at the offset bench's source
 Measurements printed as figures
    ``meas`` prints ``name = value``, which reads as a figure. Measurements print to /dev/null, and
    only the echoed figures remain.
+
+The planted DAC swap sat on the response bench's edge
+   With the comparator resized for power, the whole signoff run reported that the planted fault
+   (the weight-2 and weight-4 units on each other's drivers) no longer failed trips_all_codes. The
+   fault moves eight codes by exactly 10 mV, and the response bench stepped the shunt 10 mV under and
+   over each threshold, so each faulty code sat on the bench's edge and the sign of a 0.2 mV
+   systematic trip error decided whether it was seen. The bench was also too loose for its row: a
+   code could trip at its neighbour's threshold and pass. The response bench now steps one step
+   (5 mV) under and over each threshold, so every code must trip inside its own step; the planted
+   fault then fails at eight codes (the fault's response run at tt, schematic, session 3) and
+   the design still trips at all 16.
