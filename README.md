@@ -43,7 +43,50 @@ and the model are later steps and stand in `signoff/pending`.
 
 ## Results
 
-RESULTS
+The figures below are from the `signoff run` that `make test` made in the clean-clone CI of session 3
+(2026-12-25, commit "List the latency bench's CPU time over its budget in signoff/pending"), on the
+schematic: every block is simulated from its SPICE netlist with estimated wire loads, and no layout
+is extracted yet. The verdict of that run was SIGNOFF OPEN: every row that was run is met, and the
+rows still open are the parts not built yet, listed in `signoff/pending`.
+
+| row | limit | figure | worst corner | status |
+|---|---|---|---|---|
+| comp_delay, 2 mV beyond the core's own trip point, slower polarity | <= 1.5 ns | 0.999 ns (0.654 to 0.999) | ss_cold | met |
+| offset_sigma, 40 samples a corner | <= 3 mV | 2.56 mV (tt 1.73, ss_cold 1.62) | ff_hot | met |
+| trip_error, every code | within +-3 mV | -0.04 to +0.20 mV | tt | met |
+| cm_shift, codes 0 and 15, 0.9 to 1.3 V | <= 2 mV | 0.16 mV | tt | met |
+| trips_all_codes, one 5 mV step under and over each threshold | 16 | 16 | tt | met |
+| flag_latency, worst step time bisected to 10 ps | <= 6 ns | 4.96 ns (4.53 to 4.96) | ss_cold | met |
+| power, vdd and both sense pins | <= 250 uW | 233.4 uW (vdd 148.2, rail 85.2) | tt | met |
+| vtoi_phase_margin | >= 45 deg | 71.1 deg | ff_hot | met |
+| startup, reference current to 1 % | <= 10 us | 1.61 us | ss_cold | met |
+| offset_sigma_stretch | <= 1.5 mV | 2.56 mV | ff_hot | missed (stretch goal) |
+| comp_delay_stretch, 1 mV overdrive | <= 0.8 ns | 1.04 ns (0.68 to 1.04) | ss_cold | missed (stretch goal) |
+| dac_unit_shift (project's own) | <= 0.5 % | 0.150 % | ff_hot | met |
+| dac_leakage (project's own) | <= 10 nA | 1.56 nA | ss_cold | met |
+| dac_inn_current (project's own) | <= 10 nA | 0.39 nA | ff_hot | met |
+| test_readout, model_agreement, seq_* | | not built yet | | open, in `signoff/pending` |
+
+The planted fault (two binary DAC weights on each other's drivers) was caught by trips_all_codes,
+which fell to 8 codes at tt in the same run. The whole `.ci/run` took 12 min wall and 67 min of CPU
+on 8 cores.
+
+CPU time of each bench at ss_cold, the slowest corner, measured in session 3 as the user time of
+`signoff sim signoff/gibrel.toml BENCH --corner ss_cold` on the schematic, against the budget of the
+architecture (section "Benches"):
+
+| bench | CPU at ss_cold | budget at one corner |
+|---|---|---|
+| comp_delay | 12 s | < 30 s |
+| comp_offset | 6.8 s a sample (270 s for 40) | < 15 s a sample |
+| trip | 371 s | < 6 min, over: listed in `signoff/pending` |
+| cm_shift | 81 s | < 2 min |
+| response | 117 s | < 3 min |
+| latency | 231 s | < 3 min, over: listed in `signoff/pending` |
+| power | 20 s | < 1 min |
+| vtoi_loop | 1.8 s | < 10 s |
+| startup | 5.2 s | < 1 min |
+| dac_unit | 2.8 s | project's own bench, no budget |
 
 ## Use
 
