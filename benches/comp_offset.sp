@@ -1,14 +1,6 @@
 comp_offset: comparator input offset from a coarse and a fine input staircase
 
-.csparam supply={vdd}
-.param common={2/3*vcm - 0.03}
-
-vdd vdd 0 {vdd}
-vss vss 0 0
-
-* clock through a kit buffer, rising edges at 1 ns + k * 4 ns
-vclock clocksource 0 pulse(0 {vdd} 1n 50p 50p 1.95n 4n)
-xclockbuffer clk clocksource vdd vss sg13g2_buf_2
+.include $ROOT/benches/harness/core_fixture.sp
 
 * differential input = start + step * ramp, ramp rising by 1 a period
 vstart startlevel 0 0
@@ -16,17 +8,6 @@ vstep steplevel 0 0
 vramp ramp 0 pwl(0 0 1n 0 161n 40)
 bdiff diff 0 v = v(startlevel) + v(steplevel)*v(ramp)
 
-* divider thevenin: 6.67 kohm and the node cmim on each input
-vcommon common 0 {common}
-ep sourcep common diff 0 0.5
-en sourcen common diff 0 -0.5
-xrp sourcep inp vss rppd w=2u l=51.3u
-xrn sourcen inn vss rppd w=2u l=51.3u
-xcp inp vss cap_cmim w=18u l=18u
-xcn inn vss cap_cmim w=18u l=18u
-
-.include $ROOT/ip/core.sp
-xdut vdd vss clk inp inn flag core
 * a kit gate input stands in for the flip-flop d pin: the flop adds 70 % to the run time
 xload flagb flag vdd vss sg13g2_inv_1
 
@@ -48,7 +29,7 @@ let low = 0
 let nodes = vector(17)
 let applied = vector(17)
 let pass = 0
-while pass < 2
+while pass lt 2
   let value = start[pass]
   alter vstart dc = $&value
   let value = step[pass]
@@ -57,7 +38,7 @@ while pass < 2
   tran 100p $&stop
   echo "# pass $&pass" >> record.txt
   let edge = 1
-  while edge <= edges[pass]
+  while edge le edges[pass]
     let before = edge*4n + 0.95n
     let after = edge*4n + 2.5n
     let vp = 0
@@ -72,13 +53,13 @@ while pass < 2
     meas tran sn find v(xdut.outn) at=$&after > /dev/null
     let x = vp - vn
     let d = 0
-    if sp > sn
+    if sp gt sn
       let d = 1
     else
       let low = x
     end
     echo "$&x $&d" >> record.txt
-    if pass = 0
+    if pass eq 0
       let nodes[edge] = x
       let applied[edge] = source
     end

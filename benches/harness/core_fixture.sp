@@ -1,0 +1,24 @@
+* the core in its test fixture: supply, clock, and the divider's source impedance on each input;
+* the bench drives node diff (the differential source voltage) and loads flag
+
+.csparam supply={vdd}
+.param common={2/3*vcm - 0.03}
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+
+* clock through a kit buffer, rising edges at 1 ns + k * 4 ns
+vclock clocksource 0 pulse(0 {vdd} 1n 50p 50p 1.95n 4n)
+xclockbuffer clk clocksource vdd vss sg13g2_buf_2
+
+* divider thevenin: 6.67 kohm and the node cmim on each input, split about the common mode
+vcommon common 0 {common}
+ep sourcep common diff 0 0.5
+en sourcen common diff 0 -0.5
+xrp sourcep inp vss rppd w=2u l=51.3u
+xrn sourcen inn vss rppd w=2u l=51.3u
+xcp inp vss cap_cmim w=18u l=18u
+xcn inn vss cap_cmim w=18u l=18u
+
+.include $ROOT/ip/core.sp
+xdut vdd vss clk inp inn flag core
