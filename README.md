@@ -106,7 +106,7 @@ lists the parts not built yet.
 | folder | contents |
 |---|---|
 | `ip/` | one hand-written SPICE subcircuit a block: divider, bias, vtoi, dac, comparator, srlatch, core (comparator and SR latch) and the top, gibrel |
-| `benches/` | plain ngspice testbenches, the fixture that drives the whole front end, and the search scripts they share |
+| `benches/` | plain ngspice testbenches, the fixtures that drive the whole front end and the core, and the search scripts they share |
 | `gibrel/` | product code: trip points from decision records, and the trip table of `make run` |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tools/`, `doc/tables/` | the gm/ID and delay sweep and the tables it writes |
