@@ -44,7 +44,8 @@ and the model are later steps and stand in `signoff/pending`.
 ## Results
 
 The figures below are from the `signoff run` that `make test` made in the clean-clone CI of session 3
-(2026-12-25, commit "List the latency bench's CPU time over its budget in signoff/pending"), on the
+(2026-12-25, commit "Name both bench fixtures in the README"; an earlier CI run of the same session, before the
+bench fixtures were shared, printed the same figures), on the
 schematic: every block is simulated from its SPICE netlist with estimated wire loads, and no layout
 is extracted yet. The verdict of that run was SIGNOFF OPEN: every row that was run is met, and the
 rows still open are the parts not built yet, listed in `signoff/pending`.
@@ -68,7 +69,7 @@ rows still open are the parts not built yet, listed in `signoff/pending`.
 | test_readout, model_agreement, seq_* | | not built yet | | open, in `signoff/pending` |
 
 The planted fault (two binary DAC weights on each other's drivers) was caught by trips_all_codes,
-which fell to 8 codes at tt in the same run. The whole `.ci/run` took 12 min wall and 67 min of CPU
+which fell to 8 codes at tt in the same run. The whole `.ci/run` took 11 min wall and 63 min of CPU
 on 8 cores.
 
 CPU time of each bench at ss_cold, the slowest corner, measured in session 3 as the user time of
