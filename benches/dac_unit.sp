@@ -5,8 +5,8 @@ dac_unit: unit and full-scale current of the dac against inp
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* bench reference, 5 uA through a cascoded pmos copy and 1 uA through a plain copy
-iset pin 0 5u
+* bench reference, 3.33 uA through a cascoded pmos copy and 0.67 uA through a plain copy
+iset pin 0 3.333u
 xpdiode pmid pin vdd vdd sg13_lv_pmos w=4u l=2u
 xpdcas pin pcas pmid vdd sg13_lv_pmos w=8u l=1u
 xpcopy pdrain pin vdd vdd sg13_lv_pmos w=4u l=2u

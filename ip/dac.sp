@@ -14,10 +14,10 @@ xref8 iref iref icas vss dac_unit
 xref9 iref iref icas vss dac_unit
 
 * cascode gate generator
-* two sink-sized devices at 1 uA run at the unit's current density, so vcn tracks the gate line
+* two sink-sized devices at 0.67 uA run at the unit's current density, so vcn tracks the gate line
 * and every sink sits within 0.04 V of its vdsat over corners and +-20 % of icas
-xgen0 icas icas vss vss sg13_lv_nmos w=0.5u l=16u
-xgen1 icas icas vss vss sg13_lv_nmos w=0.5u l=16u
+xgen0 icas icas vss vss sg13_lv_nmos w=0.5u l=24u
+xgen1 icas icas vss vss sg13_lv_nmos w=0.5u l=24u
 
 * switch drivers, minimum size for a static code
 xd0n off0 code0 vss vss sg13_lv_nmos w=0.5u l=0.13u
@@ -90,9 +90,9 @@ xwinn inn vss cparasitic c=5f
 .ends dac
 
 .subckt dac_unit drain gate cascode vss
-* w/l 1/32 for strong inversion, so vgs exceeds vdsat by the reference cascode's 0.09 V at ff_hot;
-* 8 um2 keeps sigma(I)/I near 1.3 %
-xsink source gate vss vss sg13_lv_nmos w=0.5u l=16u
+* w/l 1/48 at 0.33 uA for strong inversion, so vgs exceeds vdsat by the reference cascode's margin at ff_hot;
+* 12 um2 keeps sigma(I)/I near 1.3 %
+xsink source gate vss vss sg13_lv_nmos w=0.5u l=24u
 * l 4u for low dibl (reference and output sinks within 0.3 % of each other), w/l 2 for weak inversion
 xcas drain cascode source vss sg13_lv_nmos w=8u l=4u
 .ends dac_unit
@@ -105,7 +105,7 @@ xoff dump off drain vss sg13_lv_nmos w=0.5u l=0.13u
 .ends dac_steered
 
 .subckt dac_dummy drain vss
-xsink vss vss vss vss sg13_lv_nmos w=0.5u l=16u
+xsink vss vss vss vss sg13_lv_nmos w=0.5u l=24u
 xcas drain vss open vss sg13_lv_nmos w=8u l=4u
 .ends dac_dummy
 

@@ -1,19 +1,20 @@
 .subckt divider sensep sensen inp inn vss
 
 * rppd array in drawn order, each divider's top unit centred on its two bottom units
-* unit Ru: w 2u, l 77.115u is 10.0 kohm at typical with both contact heads, 22 fF of its own on a divided node
-* each divided node is driven by Ru || 2Ru = 6.67 kohm
-xdummy0 vss vss vss rppd w=2u l=77.115u
-xpbottom0 inp pmid vss rppd w=2u l=77.115u
-xnbottom0 inn nmid vss rppd w=2u l=77.115u
-xptop sensep inp vss rppd w=2u l=77.115u
-xntop sensen inn vss rppd w=2u l=77.115u
-xpbottom1 pmid vss vss rppd w=2u l=77.115u
-xnbottom1 nmid vss vss rppd w=2u l=77.115u
-xdummy1 vss vss vss rppd w=2u l=77.115u
+* unit Ru: w 2u, l 115.806u is 15.0 kohm at typical with both contact heads, 33 fF of its own on a divided node;
+* 15 kohm rather than 10 takes the rail load from 85 to 57 uW and scales the v-to-i and dac currents by 2/3
+* each divided node is driven by Ru || 2Ru = 10 kohm
+xdummy0 vss vss vss rppd w=2u l=115.806u
+xpbottom0 inp pmid vss rppd w=2u l=115.806u
+xnbottom0 inn nmid vss rppd w=2u l=115.806u
+xptop sensep inp vss rppd w=2u l=115.806u
+xntop sensen inn vss rppd w=2u l=115.806u
+xpbottom1 pmid vss vss rppd w=2u l=115.806u
+xnbottom1 nmid vss vss rppd w=2u l=115.806u
+xdummy1 vss vss vss rppd w=2u l=115.806u
 
-* node capacitance, 1.01 pF assumed in all: cmim 770 fF, comparator input 145 fF (49 fF in reset,
-* 240 fF while evaluating), dac drains 55 fF, rppd 22 fF, wire 10 fF
+* node capacitance, 1.02 pF assumed in all: cmim 770 fF, comparator input 145 fF (49 fF in reset,
+* 240 fF while evaluating), dac drains 55 fF, rppd 33 fF, wire 10 fF
 xpnode inp vss cap_cmim w=22.6u l=22.6u
 xnnode inn vss cap_cmim w=22.6u l=22.6u
 

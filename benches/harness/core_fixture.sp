@@ -11,12 +11,12 @@ vss vss 0 0
 vclock clocksource 0 pulse(0 {vdd} 1n 50p 50p 1.95n 4n)
 xclockbuffer clk clocksource vdd vss sg13g2_buf_2
 
-* divider thevenin: 6.67 kohm and the node cmim on each input, split about the common mode
+* divider thevenin: 10 kohm and the node cmim on each input, split about the common mode
 vcommon common 0 {common}
 ep sourcep common diff 0 0.5
 en sourcen common diff 0 -0.5
-xrp sourcep inp vss rppd w=2u l=51.3u
-xrn sourcen inn vss rppd w=2u l=51.3u
+xrp sourcep inp vss rppd w=2u l=77.115u
+xrn sourcen inn vss rppd w=2u l=77.115u
 xcp inp vss cap_cmim w=18u l=18u
 xcn inn vss cap_cmim w=18u l=18u
 
