@@ -1,11 +1,15 @@
-startup of bias, vtoi and dac from a 1 us supply ramp with every node at 0 v
+startup of bias, vtoi and dac: from a supply ramp with every node at 0 V, and from the bias's zero-current state
+
+.csparam supply={vdd}
 
 * supply and reference rise together over 1 us
 vdd vdd 0 pwl(0 0 1u {vdd})
 vref vref_src 0 pwl(0 0 1u 0.5)
 rref vref_src vref 1k
 
-xbias vdd 0 vbn vcp bias
+* the bias runs from its own probe, so its current shows whether it has started
+vbiasprobe vdd vddbias 0
+xbias vddbias 0 vbn vcp bias
 xvtoi vdd 0 vref vbn vcp iref_out icas vtoi
 vprobe iref_out iref 0
 
@@ -24,18 +28,57 @@ rsn rail sensen 2
 xdivider sensep sensen inp inn 0 divider
 xdac vdd 0 iref icas code3 code2 code1 code0 inp inn dac
 
+* zero-current state of the beta multiplier: a bench switch holds vbn at 0 V until 100 ns in the second
+* run. An .ic hold of the same node failed to converge at ss_cold and silently became a transient
+* operating point
+vhold hold 0 pwl(0 0 1 0)
+shold vbn 0 hold 0 holdswitch
+.model holdswitch sw vt=0.5 vh=0.1 ron=10 roff=1e13
+
 .control
 set num_threads=1
-save i(vprobe)
-tran 10n 20u uic
+save i(vprobe) i(vbiasprobe) v(xvtoi.fb) v(vbn)
 
-* settled: the dac reference current stays within 1 % of its value at the end of the run
+* run 1: supply ramp, every node at 0 V
+tran 10n 20u uic
 let iref = i(vprobe)
 let final = iref[length(iref) - 1]
 let deviation = abs(iref/final - 1)
-meas tran settle when deviation=0.01 cross=last > /dev/null
-
+let settle = vecmax(time*(deviation gt 0.01))
+let fb = v(xvtoi.fb)
+let fb_error_pct = 100*abs(fb[length(fb) - 1]/0.5 - 1)
+let ibias = i(vbiasprobe)
+let ibias_ramp = ibias[length(ibias) - 1]
 let settle_us = settle*1e6
 echo "settle_us = $&settle_us"
+echo "fb_error_pct = $&fb_error_pct"
+set bias_ramp = "$&ibias_ramp"
+destroy all
+
+* run 2: supply and reference up, bias released from zero current at 100 ns
+alter @vdd[pwl] = [ 0 $&supply 1u $&supply ]
+alter @vref[pwl] = [ 0 0.5 1u 0.5 ]
+alter @vhold[pwl] = [ 0 1 100n 1 101n 0 ]
+tran 10n 20u
+let vbn = v(vbn)
+let held_mv = vbn[0]*1000
+echo "vbn held at $&held_mv mV until 100 ns"
+let iref = i(vprobe)
+let final = iref[length(iref) - 1]
+let deviation = abs(iref/final - 1)
+let iref_settle = vecmax(time*(deviation gt 0.01))
+let ibias = i(vbiasprobe)
+let ibias_end = ibias[length(ibias) - 1]
+let deviation = abs(ibias/ibias_end - 1)
+let bias_settle = vecmax(time*(deviation gt 0.01))
+let fb = v(xvtoi.fb)
+let fb_error_pct = 100*abs(fb[length(fb) - 1]/0.5 - 1)
+let bias_error_pct = 100*abs(ibias_end/$bias_ramp - 1)
+let restart_us = (max(iref_settle, bias_settle) - 100n)*1e6
+let bias_ua = abs(ibias_end)*1e6
+echo "restart_us = $&restart_us"
+echo "fb_error_pct = $&fb_error_pct"
+echo "bias_error_pct = $&bias_error_pct"
+echo "bias_ua = $&bias_ua"
 .endc
 .end

@@ -31,6 +31,24 @@ Pass device near triode at ss_cold
    Only 0.106 V was left across the pass device at ss_cold, against 0.14 V needed. The drop that
    sets vcp was raised to eleven resistor units.
 
+Start-up bench passed with the start-up device removed
+   The start-up bench timed the reference current to 1 % of its own final value, so a circuit that
+   ended in a wrong state passed, and it printed the same figures with the bias's start-up device (xs3)
+   commented out: the supply ramp alone couples enough charge into the beta multiplier to start it.
+   The bench now also starts a second run with the supply up and vbn held at 0 V by a bench switch
+   until 100 ns, the zero-current state that the start-up device exists to leave, and prints the
+   V-to-I feedback node against VREF and the bias current at the end of both runs. Run once on a
+   copy without xs3 (startup bench at tt, ss_cold and ff_hot, session 4, schematic), the bias left the
+   zero-current state by leakage alone in 3.6 us at tt and 1.5 us at ff_hot, but stayed there at
+   ss_cold (2.7 nA of bias current, the feedback node 99.9 % off), so the device stays. With it, the
+   restart takes 0.21 to 0.30 us.
+
+Zero-current state held by .ic did not hold
+   An ``.ic v(vbn)=0`` without uic should hold the node through the operating point. At ss_cold that
+   operating point failed to converge (gmin and source stepping both failed), ngspice fell back to a
+   transient operating point without a word in the figures, and the run started from the normal state.
+   The startup bench holds vbn with a bench switch instead and prints the held voltage.
+
 Op-amp systematic offset followed temperature
    The tail current came from the bias, which rises with temperature, while the pass current is
    VREF/Rvi, so the load and pass current densities drifted apart (-1.4 mV at ss_cold, +1.9 mV at
@@ -79,6 +97,13 @@ Power over the limit
    devices were narrowed. Power is 233.4 uW at tt (schematic, power bench), with offset sigma at
    most 2.56 mV (ff_hot, 40 samples). The delay stretch goal at ss_cold moved from 0.68 to 1.04 ns.
    Each attempt is recorded in "Attempts on the power row".
+
+Power margin too small for the drawn core and the logic
+   At 233.4 uW the power row left 16.6 uW, while the logic of the third step needs about 9 uW and the
+   drawn core's wiring about 0.36 uW a switched femtofarad. The rail load was the largest single
+   share (85 uW through two 30 kOhm dividers). The unit resistor is now 15 kOhm, with the DAC sinks
+   lengthened to keep their current density: 198.4 uW at tt (power bench, session 4, schematic). The
+   attempt is recorded in "Attempts on the power row".
 
 Benches
 -------

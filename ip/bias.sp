@@ -34,7 +34,8 @@ xrc11 rc10 vcp vss rppd w=2u l=77.115u
 xs1 kick vss vdd vdd sg13_lv_pmos w=0.15u l=60u
 * s2 1u/2u: a quarter of n1, holds kick within 15 mV of vss in operation
 xs2 kick vbn vss vss sg13_lv_nmos w=1u l=2u
-* s3 1u/1u: pulls vbp down and vbn up while kick is high
+* s3 1u/1u: pulls vbp down and vbn up while kick is high; without it the bias stays at zero current at
+* ss_cold (startup bench, second run)
 xs3 vbp kick vbn vss sg13_lv_nmos w=1u l=1u
 
 * wire loads
