@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all run test pytest signoff tables clean
+.PHONY: all run test pytest signoff tables crossings layout rules clean
 
 all: test
 
@@ -10,7 +10,7 @@ run:
 	signoff sim signoff/gibrel.toml trip --corner tt
 	$(PYTHON) -m gibrel.trip_table build/signoff/gibrel.sim.trip/spec/trip/tt/record.txt
 
-test: pytest signoff
+test: pytest rules signoff
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
@@ -25,6 +25,20 @@ signoff:
 # gm/ID and delay tables of the kit's devices (generated, committed)
 tables:
 	$(PYTHON) tools/gmid.py
+
+# each block's shortest bench at the crossings of the ranges, outside CI (generated, committed)
+crossings:
+	$(PYTHON) tools/crossings.py
+
+# the core's GDS (build/gds/core.gds) from its drawing script; the kit's PCells come through $$PYTHON_EXE
+layout:
+	$(PYTHON) layout/core.py
+
+# LU.b and the wide-metal spacing on the built GDS, by the project's own code; signoff does not take
+# the figures of a command bench that reads no netlist, so this target fails on any count above zero
+rules: layout
+	$(PYTHON) layout/rules.py build/gds/core.gds core | tee build/gds/rules.txt
+	@awk -F' = ' '/_violations = / { count++; if ($$2 != 0) bad = 1 } END { exit count != 2 || bad }' build/gds/rules.txt
 
 clean:
 	rm -rf build

@@ -79,6 +79,31 @@ First-edge bisection read the offset low
    that edge does not start from the steady precharged state. Offset is judged with the comp_offset
    staircase bench, which decides at every edge of a running clock.
 
+Core layout
+-----------
+
+Estimated wire loads refused by LVS
+   The comparator, SR latch and core schematics carried the kit's cparasitic instances as estimated
+   wire loads. signoff's LVS refuses them as ideal elements that can't be drawn. The drawn core's
+   schematic now has none: its wiring comes from the extracted layout in every bench that holds it.
+
+Quad dummies counted as devices
+   The dummy gates at the ends of the quad rows had their gates on vss and their diffusion on tail,
+   so LVS saw an extra NMOS. A dummy is dropped only when its gate, drain and source share one net,
+   so the dummies are now tied wholly to tail.
+
+Via stacks below minimum metal area
+   Via stacks on short drain columns were below the minimum Metal1 and Metal2 areas, and 0.29 um via
+   pads on 0.24 um wires left notches (M1.d, M2.d, M2.b, M3.b). Wires are now as wide as the via pads,
+   and stack pads are stretched to the minimum area.
+
+Unequal load on fn and fp
+   In the first drawing fn carried 9.05 fF and fp 8.29 fF, and fn coupled 0.47 fF to clkb against
+   0.03 fF for fp, which is a systematic offset. fn and fp now share one split track in each quad row
+   and change sides between the rows, with the clock tracks one pitch further out: fn 9.30 fF, fp
+   9.33 fF, and 0.10 against 0.02 fF to clkb (signoff extract of the core, session 4). outp still
+   couples 0.47 fF to clki against 0.12 fF for outn.
+
 Whole front end
 ---------------
 

@@ -39,14 +39,4 @@ xlnn outn outp vss vss sg13_lv_nmos w=0.5u l=0.3u
 * reset and stage 2 input in one device; wl 1.5 um2 balances its offset against its gate charge on fn
 xrstp outp fn vss vss sg13_lv_nmos w=5u l=0.3u ng=2
 xrstn outn fp vss vss sg13_lv_nmos w=5u l=0.3u ng=2
-
-* wire loads
-xwfn fn vss cparasitic c=3f
-xwfp fp vss cparasitic c=3f
-xwtail tail vss cparasitic c=3f
-xwlatch latch vss cparasitic c=2f
-xwoutp outp vss cparasitic c=2f
-xwoutn outn vss cparasitic c=2f
-xwclkb clkb vss cparasitic c=3f
-xwclki clki vss cparasitic c=4f
 .ends comparator

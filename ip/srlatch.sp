@@ -28,8 +28,4 @@ xqb2p qb q qbmid vdd sg13_lv_pmos w=1.5u l=0.13u
 * 20 ff in about 50 ps at ss_cold
 xbufn flag qb vss vss sg13_lv_nmos w=1u l=0.13u
 xbufp flag qb vdd vdd sg13_lv_pmos w=2u l=0.13u
-
-* wire loads
-xwq q vss cparasitic c=1f
-xwqb qb vss cparasitic c=1f
 .ends srlatch
