@@ -5,10 +5,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: test
 
-# whole front end at typical: the trip point of every code
+# whole front end at typical: the trip point of every code, one run a code on all cores (CORES=n for fewer)
 run:
-	signoff sim signoff/gibrel.toml trip --corner tt
-	$(PYTHON) -m gibrel.trip_table build/signoff/gibrel.sim.trip/spec/trip/tt/record.txt
+	$(PYTHON) -m gibrel.trip_table --run --corner tt $(if $(CORES),--cores $(CORES))
 
 test: pytest rules signoff
 	@echo "signoff/pending:"

@@ -6,14 +6,14 @@ Gibrel trip shift with the sense common mode
 .control
 set num_threads=1
 save flag
-let x_tol = 0.1e-3
 
-* trip points at codes 0 and 15 with the rail at 0.9 and at 1.3 V
+* trip points at codes 0 and 15 with the rail at 0.9 and at 1.3 V, keys 0, 1, 150 and 151
 let run_code = vector(2)
 let run_code[1] = 15
 let run_rail = vector(2)
 let run_rail[0] = 0.9
 let run_rail[1] = 1.3
+let prior = 0
 let run = 0
 while run lt 4
   let code = run_code[floor(run / 2)]
@@ -21,11 +21,7 @@ while run lt 4
   let key = 10 * code + run - 2 * floor(run / 2)
 .include $ROOT/benches/harness/set_code.ctl
   let threshold = 20e-3 + 5e-3 * code
-  let x_lo = -5e-3
-  let x_hi = 5e-3
-.include $ROOT/benches/search/bisect_open.ctl
-.include $ROOT/benches/harness/trip_probe.ctl
-.include $ROOT/benches/search/bisect_close.ctl
+.include $ROOT/benches/search/trip_point.ctl
   let run = run + 1
 end
 .endc

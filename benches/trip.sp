@@ -3,22 +3,27 @@ Gibrel trip point at every code
 .include $ROOT/ip/gibrel.sp
 .include $ROOT/benches/harness/front_end.sp
 
+* one code alone (make run sweeps it); -1 runs all 16
+.param code=-1
+.csparam code_only={code}
+
 .control
 set num_threads=1
 save flag
-let x_tol = 0.1e-3
 
-* bisection of the shunt about each nominal threshold
+* each code from its own operating point, its search starting about the last code's trip point
 let code = 0
-while code lt 16
+let last = 15
+if code_only ge 0
+  let code = code_only
+  let last = code_only
+end
+let prior = 0
+while code le last
 .include $ROOT/benches/harness/set_code.ctl
   let key = code
   let threshold = 20e-3 + 5e-3 * code
-  let x_lo = -5e-3
-  let x_hi = 5e-3
-.include $ROOT/benches/search/bisect_open.ctl
-.include $ROOT/benches/harness/trip_probe.ctl
-.include $ROOT/benches/search/bisect_close.ctl
+.include $ROOT/benches/search/trip_point.ctl
   let code = code + 1
 end
 .endc

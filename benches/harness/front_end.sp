@@ -9,8 +9,12 @@ vdd vdd 0 {vdd}
 vbench vddb 0 {vdd}
 
 * shunt about the rail, 2 ohm kelvin traces
-vsp sp_src 0 pulse({vcm+vsh/2} {vcm+vsh/2} 1 100p 100p 1 2)
-vsn sn_src 0 pulse({vcm-vsh/2} {vcm-vsh/2} 1 100p 100p 1 2)
+* vshunt adds a bench's own differential waveform (volts across the shunt, 0 unless altered)
+vsp sp_pulse 0 pulse({vcm+vsh/2} {vcm+vsh/2} 1 100p 100p 1 2)
+vsn sn_pulse 0 pulse({vcm-vsh/2} {vcm-vsh/2} 1 100p 100p 1 2)
+vshunt shunt 0 pwl(0 0 1 0)
+esp sp_src sp_pulse shunt 0 0.5
+esn sn_src sn_pulse shunt 0 -0.5
 rsp sp_src sensep 2
 rsn sn_src sensen 2
 

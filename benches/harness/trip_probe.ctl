@@ -1,12 +1,36 @@
-* one probe of a trip search: the shunt held at threshold + x from an operating point
-* through two clock edges; hit is the flag after the second, appended to record.txt under key
-let shunt_lo = threshold + x
-let shunt_hi = shunt_lo
+* one window of a trip search, from an operating point with the shunt at threshold + center: the
+* first clock edge (0.5 ns) does not count, and each later edge sees one level,
+* level[k] = center + (k - (levels - 1) / 2) * spacing, set in the clock's low phase 2.9 ns after the
+* edge before; decision[k] is the flag 2.8 ns after its edge, held by the sr latch
+let shunt_lo = threshold
+let shunt_hi = threshold
 let shunt_at = 1
 .include $ROOT/benches/harness/set_shunt.ctl
-tran 20p 8n
-meas tran flag_end find v(flag) at=7.9n > /dev/null
-set probe_flag = "$&flag_end"
+
+* staircase of (time, offset) pairs
+let level = vector(levels)
+let decision = vector(levels)
+let wave = vector(4 * levels + 2)
+let wave[1] = center
+let k = 0
+while k lt levels
+  let level[k] = center + (k - (levels - 1) / 2) * spacing
+  let wave[4 * k + 2] = 3.4e-9 + 4e-9 * k
+  let wave[4 * k + 3] = wave[4 * k + 1]
+  let wave[4 * k + 4] = 3.5e-9 + 4e-9 * k
+  let wave[4 * k + 5] = level[k]
+  let k = k + 1
+end
+alter @vshunt[pwl] = wave
+
+let stop = 7.4e-9 + 4e-9 * (levels - 1)
+tran 20p $&stop
+let k = 0
+while k lt levels
+  let read_at = 7.3e-9 + 4e-9 * k
+  meas tran flag_level find v(flag) at=$&read_at > /dev/null
+  let const.decision[k] = flag_level gt supply / 2
+  let k = k + 1
+end
 destroy all
-let hit = $probe_flag gt (supply / 2)
-echo "$&key $&x $&hit" >> record.txt
+alter @vshunt[pwl] = [ 0 0 1 0 ]

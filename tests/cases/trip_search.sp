@@ -1,22 +1,25 @@
-trip search on a synthetic threshold
-* the decision changes at 47.3 mV for code 5 and at -1.2 mV for code 0
-v1 a 0 1
-r1 a 0 1k
+trip search on a synthetic comparator
+.include $ROOT/tests/cases/synthetic_front_end.sp
+
 .control
-let x_tol = 0.05e-3
+set num_threads=1
+save flag
+
+* trip offsets from the threshold at keys 0 to 2
+let offsets = vector(3)
+let offsets[0] = 0.123e-3
+let offsets[1] = -2.71e-3
+let offsets[2] = 3.3e-3
+
+let prior = 0
 let code = 0
-while code lt 2
-  let threshold = -1.2e-3 + code * 48.5e-3
-  let x_lo = threshold - 7e-3
-  let x_hi = threshold + 5e-3
-  if code gt 0.5
-    let x_lo = 40e-3
-    let x_hi = 52e-3
-  end
-.include $ROOT/benches/search/bisect_open.ctl
-  let hit = x gt threshold
-  echo "$&code $&x $&hit" >> record.txt
-.include $ROOT/benches/search/bisect_close.ctl
+while code lt 3
+.include $ROOT/benches/harness/set_code.ctl
+  let key = code
+  let threshold = 20e-3 + 5e-3 * code
+  let trip = threshold + offsets[code]
+  alter vtrip dc = $&trip
+.include $ROOT/benches/search/trip_point.ctl
   let code = code + 1
 end
 .endc
