@@ -10,9 +10,10 @@ let half = supply / 2
 
 * the shunt sits one step (5 mV) under the threshold for three edges, then steps one step over it,
 * so each code must trip inside its own step and not at a neighbour's threshold
-* 0.15 ns after the fourth edge, just past the comparator's aperture
+* 0.15 ns after the fourth edge, just past the comparator's aperture. flag holds the operating point's
+* state until the first decision lands, 2.3 ns in at ss_cold, so the low window opens at 3 ns
 let step_at = 12.65e-9
-let low_from = 1.5e-9
+let low_from = 3e-9
 let low_to = 12.6e-9
 let rise_by = step_at + 6e-9
 let codes_ok = 0

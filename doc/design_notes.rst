@@ -151,6 +151,13 @@ Measurements printed as figures
    ``meas`` prints ``name = value``, which reads as a figure. Measurements print to /dev/null, and
    only the echoed figures remain.
 
+Response bench read the operating point's flag at ss_cold
+   With the extracted core, the response bench counted no code at ss_cold: flag starts high from the
+   operating point, and the first decision (edge at 0.5 ns) reached flag only at about 2.3 ns, after
+   the bench's low window had opened at 1.5 ns. The window now opens at 3 ns, before the second edge,
+   and all 16 codes pass at ss_cold and tt (response bench, session 4, extracted core). The row
+   itself is judged at tt only.
+
 The planted DAC swap sat on the response bench's edge
    With the comparator resized for power, the whole signoff run reported that the planted fault
    (the weight-2 and weight-4 units on each other's drivers) no longer failed trips_all_codes. The

@@ -2,8 +2,9 @@ Design review
 =============
 
 The plan was reviewed against the specification before design work started, and the findings below
-were folded into the architecture. A second reading of the plan added the cases R1 to R4. Each row
-names the test or run that covers the case, or the step that will bring it.
+were folded into the architecture. A second reading of the plan added the cases R1 to R4, a review of
+the changed plan added the findings 12 to 15, and a review of the first circuit added C1 to C4. Each
+row names the test or run that covers the case, or the step that will bring it.
 
 .. list-table::
    :header-rows: 1
@@ -31,10 +32,10 @@ names the test or run that covers the case, or the step that will bring it.
    * - 3
      - A fixed set of step phases can miss the worst latency by up to a grid step.
      - serious
-     - Coarse grid over one period, then bisection of the step time to 10 ps at the edge where the
-       decision changes.
-     - latency bench; tests/test_search.py runs the same search on a sawtooth whose peak lies
-       between grid points
+     - Bisection of the step time over one period, down to 10 ps, at the edge where the decision
+       changes: the latency is a sawtooth over the phase and peaks just after that edge.
+     - latency bench; tests/test_search.py runs the same search against a synthetic front end whose
+       change of edge lies early or late in the period, and fails it where there is none
    * - 4
      - The power budget left out the current drawn from the sense pins.
      - serious
@@ -65,8 +66,8 @@ names the test or run that covers the case, or the step that will bring it.
    * - 9
      - Whole-circuit trip points by long ramps would take most of the CI time.
      - moderate
-     - Trip points by bisection, an operating point and three clock edges a probe; bench CPU time
-       recorded.
+     - Trip points from windows of six shunt levels, one a clock edge after an operating point,
+       narrowed from 1.6 to 0.1 mV; bench CPU time recorded.
      - CPU time of each bench at ss_cold in the README
    * - 10
      - FLAG is undefined while the reference starts, so a live rail trips at every power-up.
@@ -104,3 +105,63 @@ names the test or run that covers the case, or the step that will bring it.
      - moderate
      - Ready will rise only once the reference is within 1 % and a fresh decision has been made.
      - not built yet (ready detector, power-up bench with the shunt 4 mV under the 95 mV threshold)
+   * - 12
+     - With the logic's clock stopped outside test mode, a tester that drops test after done leaves
+       the DAC at the read-out code, and a test raised after ready is never seen if the clock gate's
+       enable uses only the synchronised test.
+     - serious
+     - The gate's enable is the raw test pin OR the synchronised test OR a busy bit OR NOT ready; the
+       clock runs on leaving test mode until the DAC follows the CODE pins, and the CODE path is
+       combinational in normal mode.
+     - not built yet (sequencer: seq_bench cases for test raised after ready, dropped mid-sequence and
+       after done, and a second read-out without reset; readout bench)
+   * - 13
+     - A ready counted only from rst_n misses a brown-out, and a warm reset blinds FLAG for the whole
+       count.
+     - moderate
+     - A reference-good detector (a copy of Iref through 11 Ru against VREF) and a short count after
+       it; the detector falling clears ready and the count at once.
+     - not built yet (ready detector: power-up bench with a brown-out and a warm-reset case)
+   * - 14
+     - A count of 2^11 edges before ready puts 2,051 periods ahead of every read-out and of the power
+       bench's window, about an hour of CPU a corner.
+     - serious
+     - The short count of finding 13; whole-circuit benches start with the detector up, and the count
+       is shown in Icarus and in a power-up bench.
+     - not built yet (CPU of the readout and power benches at ss_cold with the extracted core)
+   * - 15
+     - The clock-gating cell, the FLAG AND and the first synchroniser stage take about 9 of the
+       16.6 uW that the first circuit left in the power row, leaving about 22 fF of switched wiring
+       for the drawn core.
+     - moderate
+     - Power was found in the design before the core was drawn: the unit resistor went from 10 to
+       15 kOhm, and the power bench printed 198.4 uW at tt on the schematic.
+     - power row on the extracted core; with the idle logic, not built yet (sequencer)
+   * - C1
+     - The start-up bench timed the reference current to 1 % of its own final value, so it could not
+       tell a right end state from a wrong one, and it passed unchanged with the bias's start-up
+       device removed.
+     - moderate
+     - A second run starts from the bias's zero-current state with the supply up, and both runs print
+       the feedback node against VREF and the bias current at the end. Without the start-up device
+       the bias stays at zero current at ss_cold, so the device stays.
+     - startup bench: rows startup_end, restart and bias_end at every corner; the run without the
+       start-up device is recorded in the design notes
+   * - C2
+     - 233.4 uW left 16.6 uW in the power row for the drawn core's wiring and the logic.
+     - moderate
+     - Unit resistor 15 kOhm (see finding 15).
+     - power row; the attempts are recorded in "Attempts on the power row"
+   * - C3
+     - The trip and latency benches were over their CPU budgets (371 and 231 s at ss_cold), each probe
+       redoing the whole operating point, and their loops opened in one included file and closed in
+       another.
+     - moderate
+     - A trip window holds six shunt levels, one a clock edge, after one operating point; the
+       latency search bisects the step time directly. Each loop is whole in its own file.
+     - CPU of each bench at ss_cold in the README; tests/test_search.py on a synthetic front end
+   * - C4
+     - `make run` took over 6 minutes on one core and printed nothing until its final table.
+     - minor
+     - It sweeps the 16 codes as separate runs on every core and prints each code as its run ends.
+     - tests/test_trip_table.py, with a stand-in for signoff on PATH
