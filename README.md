@@ -14,14 +14,14 @@ anywhere from 0.9 to 1.3 V.
                vss                            |                        ^ clk
  sensen --[Ru]--+-- inn --- dummy of every    |
         --||----+           device on inp     |
-              [2Ru]                           | iref 5 uA, icas 1 uA
+              [2Ru]                           | iref 3.33 uA, icas 0.67 uA
                 |          vref 0.5 V --> vtoi: Miller op-amp, cascoded PMOS pass into 10 Ru
                vss                            ^
  code3..code0 --> dac switch drivers        bias: constant-gm with start-up
 ```
 
-Each sense pin is divided by two thirds in a matched rppd divider whose top resistor carries a cmim of
-twice the node capacitance, so the divided node follows the pin without lag. The V-to-I converter
+Each sense pin is divided by two thirds in a matched rppd divider of 15 kOhm units whose top resistor
+carries a cmim of twice the node capacitance, so the divided node follows the pin without lag. The V-to-I converter
 makes Iref = VREF / 10 Ru, and a cascoded NMOS current DAC sinks (4 + code) unit currents of
 Iref / 10 from the positive divided node. The shunt threshold is therefore
 (4 + code) x 5 mV, a ratio of identical rppd units times the reference. A fully differential
@@ -38,62 +38,83 @@ double-tail dynamic comparator decides at every clock edge, and an SR latch with
 | code3..code0 | input | CMOS, static | threshold = 20 + 5 x code mV |
 | flag | output | CMOS, 20 fF | decision of the last edge, held by the SR latch |
 
-The ready output, the test sequencer with its test, rst_n, sdo and done pins, the layout of the core
-and the model are later steps and stand in `signoff/pending`.
+The comparator and the SR latch form the drawn cell `core`, 20.6 x 22.8 um, whose layout is made by
+`layout/core.py` from the kit's device PCells, with the input quad in common centroid between dummy
+gates. Every bench that holds the core simulates its extracted layout; the other blocks are
+simulated from their schematics.
+
+![core layout](doc/core_layout.png)
+
+The ready output, the test sequencer with its test, rst_n, sdo and done pins, and the model are
+later steps and stand in `signoff/pending`.
 
 ## Results
 
-The figures below are from the `signoff run` that `make test` made in the clean-clone CI of session 3
-(2026-12-25, commit "Name both bench fixtures in the README"; an earlier CI run of the same session, before the
-bench fixtures were shared, printed the same figures), on the
-schematic: every block is simulated from its SPICE netlist with estimated wire loads, and no layout
-is extracted yet. The verdict of that run was SIGNOFF OPEN: every row that was run is met, and the
-rows still open are the parts not built yet, listed in `signoff/pending`.
+The figures below are from the `signoff run` that `make test` made in the clean-clone CI of session 4
+(2026-12-25, commit "CI: fail at once without the kit's root or the Python that draws its PCells").
+Every bench that holds the core simulates its layout as extracted by Magic (capacitance only); the
+divider, bias, V-to-I converter and DAC are simulated from their schematics. signoff's own table marks
+every row "on the schematic" because the other blocks are, while its netlist of the core is the
+extracted one. The verdict of that run was SIGNOFF OPEN for both configurations: every row that was
+run is met, and the rows still open are the parts not built yet and the two rule counts that signoff
+does not take, all listed in `signoff/pending`.
 
-| row | limit | figure | worst corner | status |
-|---|---|---|---|---|
-| comp_delay, 2 mV beyond the core's own trip point, slower polarity | <= 1.5 ns | 0.999 ns (0.654 to 0.999) | ss_cold | met |
-| offset_sigma, 40 samples a corner | <= 3 mV | 2.56 mV (tt 1.73, ss_cold 1.62) | ff_hot | met |
-| trip_error, every code | within +-3 mV | -0.04 to +0.20 mV | tt | met |
-| cm_shift, codes 0 and 15, 0.9 to 1.3 V | <= 2 mV | 0.16 mV | tt | met |
-| trips_all_codes, one 5 mV step under and over each threshold | 16 | 16 | tt | met |
-| flag_latency, worst step time bisected to 10 ps | <= 6 ns | 4.96 ns (4.53 to 4.96) | ss_cold | met |
-| power, vdd and both sense pins | <= 250 uW | 233.4 uW (vdd 148.2, rail 85.2) | tt | met |
-| vtoi_phase_margin | >= 45 deg | 71.1 deg | ff_hot | met |
-| startup, reference current to 1 % | <= 10 us | 1.61 us | ss_cold | met |
-| offset_sigma_stretch | <= 1.5 mV | 2.56 mV | ff_hot | missed (stretch goal) |
-| comp_delay_stretch, 1 mV overdrive | <= 0.8 ns | 1.04 ns (0.68 to 1.04) | ss_cold | missed (stretch goal) |
-| dac_unit_shift (project's own) | <= 0.5 % | 0.150 % | ff_hot | met |
-| dac_leakage (project's own) | <= 10 nA | 1.56 nA | ss_cold | met |
-| dac_inn_current (project's own) | <= 10 nA | 0.39 nA | ff_hot | met |
-| test_readout, model_agreement, seq_* | | not built yet | | open, in `signoff/pending` |
+| row | limit | figure | worst corner | netlist | status |
+|---|---|---|---|---|---|
+| comp_delay, 2 mV beyond the core's own trip point, slower polarity | <= 1.5 ns | 1.060 ns (0.673 to 1.060) | ss_cold | extracted core | met |
+| offset_sigma, 40 samples a corner | <= 3 mV | 2.26 mV (tt 1.63, ss_cold 1.53) | ff_hot | extracted core | met |
+| trip_error, every code | within +-3 mV | -0.5 to -0.3 mV | ff_hot | extracted core | met |
+| cm_shift, codes 0 and 15, 0.9 to 1.3 V | <= 2 mV | 0.3 mV | tt | extracted core | met |
+| trips_all_codes, one 5 mV step under and over each threshold | 16 | 16 | tt | extracted core | met |
+| flag_latency, worst step time bisected to 10 ps | <= 6 ns | 5.00 ns (4.52 to 5.00) | ss_cold | extracted core | met |
+| power, vdd and both sense pins | <= 250 uW | 207.5 uW (vdd 150.7, rail 56.8) | tt | extracted core | met |
+| vtoi_phase_margin | >= 45 deg | 68.0 deg | ff_hot | schematic | met |
+| startup, reference current to 1 % | <= 10 us | 1.67 us | ss_cold | schematic | met |
+| offset_sigma_stretch | <= 1.5 mV | 2.26 mV | ff_hot | extracted core | missed (stretch goal) |
+| comp_delay_stretch, 1 mV overdrive | <= 0.8 ns | 1.11 ns (0.70 to 1.11) | ss_cold | extracted core | missed (stretch goal) |
+| dac_unit_shift (project's own) | <= 0.5 % | 0.128 % | ff_hot | schematic | met |
+| dac_leakage (project's own) | <= 10 nA | 0.99 nA | ss_cold | schematic | met |
+| dac_inn_current (project's own) | <= 10 nA | 0.39 nA | ff_hot | schematic | met |
+| startup_end, feedback node against VREF (project's own) | <= 1 % | 0.16 % | ff_hot | schematic | met |
+| restart, from the bias's zero-current state (project's own) | <= 10 us | 0.30 us | ss_cold | schematic | met |
+| bias_end, bias current after the restart (project's own) | <= 1 % | 0.0005 % | ff_hot | schematic | met |
+| core: DRC in the kit's KLayout deck, LVS | 0, match | 0, 38 devices and 6 ports match | | layout | met |
+| core: lub_violations, wide_space_violations (project's own) | 0 | 0, 0 from `make rules` | | layout | open: signoff does not take the figures (`signoff/pending`) |
+| test_readout, model_agreement, seq_* | | not built yet | | | open, in `signoff/pending` |
 
-The planted fault (two binary DAC weights on each other's drivers) was caught by trips_all_codes,
-which fell to 8 codes at tt in the same run. The whole `.ci/run` took 11 min wall and 63 min of CPU
-on 8 cores.
+The drawn core measures 20.6 x 22.8 um (470 um2) and adds 62 fF of extracted wiring. Against the
+schematic with its estimated wire loads, the power row rose from 198.4 to 207.5 uW and the trip error
+moved from +0.04..+0.20 to -0.5..-0.3 mV, a systematic offset of the drawn core. Both planted faults
+were caught in the same run: the DAC weight swap by trips_all_codes (8 codes at tt), and the swapped
+gate order of one quad row by the core's LVS. The whole `.ci/run` took 8.5 min wall and 46 min of
+CPU on 8 cores. The crossing runs, outside CI, are in doc/crossings.rst: every row is met at all
+seven crossings.
 
-CPU time of each bench at ss_cold, the slowest corner, measured in session 3 as the user time of
-`signoff sim signoff/gibrel.toml BENCH --corner ss_cold` on the schematic, against the budget of the
-architecture (section "Benches"):
+CPU time of each bench at ss_cold, the slowest corner, measured in session 4 as the user time of
+`signoff sim signoff/gibrel.toml BENCH --corner ss_cold -j 1` with the extracted core, five runs side
+by side, against the budget of the architecture (section "Benches"):
 
 | bench | CPU at ss_cold | budget at one corner |
 |---|---|---|
-| comp_delay | 12 s | < 30 s |
-| comp_offset | 6.8 s a sample (270 s for 40) | < 15 s a sample |
-| trip | 371 s | < 6 min, over: listed in `signoff/pending` |
-| cm_shift | 81 s | < 2 min |
-| response | 117 s | < 3 min |
-| latency | 231 s | < 3 min, over: listed in `signoff/pending` |
-| power | 20 s | < 1 min |
-| vtoi_loop | 1.8 s | < 10 s |
-| startup | 5.2 s | < 1 min |
-| dac_unit | 2.8 s | project's own bench, no budget |
+| comp_delay | 18 s | < 30 s |
+| comp_offset | 11.6 s a sample (23.2 s for 2) | < 15 s a sample |
+| trip | 183 s | < 6 min |
+| cm_shift | 71 s | < 2 min |
+| response | 126 s | < 3 min |
+| latency | 104 s | < 3 min |
+| power | 21 s | < 1 min |
+| vtoi_loop | 3.2 s | < 10 s |
+| startup | 16 s | < 1 min |
+| dac_unit | 4.0 s | project's own bench, no budget |
 
 ## Use
 
-`make run` simulates the whole front end at the typical corner and prints the trip point of every
-code. `make test` runs the unit tests and `signoff run` on every configuration in `signoff/`, then
-prints `signoff/pending`. CI runs `.ci/run`, which installs the Python packages in a fresh virtual
+`make run` simulates the whole front end at the typical corner, one run a code on every core
+(`CORES=n` for fewer), and prints the trip point of each code as its run ends. `make layout` draws
+the core into `build/gds/core.gds`, and `make rules` measures LU.b and the wide-metal spacing on it.
+`make test` runs the unit tests, `make rules` and `signoff run` on every configuration in `signoff/`,
+then prints `signoff/pending`. `make crossings` runs each block's shortest bench at the crossings
+of the ranges, outside CI, and writes `doc/crossings.rst`. CI runs `.ci/run`, which installs the Python packages in a fresh virtual
 environment and calls `make test`. `make tables` rewrites the gm/ID and delay tables in `doc/tables`
 from the kit's models.
 
@@ -107,9 +128,11 @@ lists the parts not built yet.
 | folder | contents |
 |---|---|
 | `ip/` | one hand-written SPICE subcircuit a block: divider, bias, vtoi, dac, comparator, srlatch, core (comparator and SR latch) and the top, gibrel |
-| `benches/` | plain ngspice testbenches, the fixtures that drive the whole front end and the core, and the search scripts they share |
+| `layout/` | the drawing script of the core, its PCell helper and picture, and the project's own rule measurement |
+| `benches/` | plain ngspice testbenches, the fixtures that drive the whole front end and the core, and the searches they share |
 | `gibrel/` | product code: trip points from decision records, and the trip table of `make run` |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `signoff/` | the configurations of the front end (gibrel) and of the drawn core, the locked limits and the pending list |
+| `crossings/` | the configuration of the crossing runs, outside CI |
 | `tools/`, `doc/tables/` | the gm/ID and delay sweep and the tables it writes |
 | `tests/` | unit tests, their input decks in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `doc/` | design review table and design notes |
+| `doc/` | design review table, design notes, the attempts on missed rows and the crossing table |
