@@ -51,7 +51,9 @@ later steps and stand in `signoff/pending`.
 ## Results
 
 The figures below are from the `signoff run` that `make test` made in the clean-clone CI of session 4
-(2026-12-25, commit "CI: fail at once without the kit's root or the Python that draws its PCells").
+(2026-12-25, commit "CI: fail at once without the kit's root or the Python that draws its PCells"; the
+last clean-clone CI run of the session, at commit "List the note on estimated wire loads that LVS
+refuses", printed the same figures).
 Every bench that holds the core simulates its layout as extracted by Magic (capacitance only); the
 divider, bias, V-to-I converter and DAC are simulated from their schematics. signoff's own table marks
 every row "on the schematic" because the other blocks are, while its netlist of the core is the
@@ -87,7 +89,7 @@ schematic with its estimated wire loads, the power row rose from 198.4 to 207.5 
 moved from +0.04..+0.20 to -0.5..-0.3 mV, a systematic offset of the drawn core. Both planted faults
 were caught in the same run: the DAC weight swap by trips_all_codes (8 codes at tt), and the swapped
 gate order of one quad row by the core's LVS. The whole `.ci/run` took 8.5 min wall and 46 min of
-CPU on 8 cores. The crossing runs, outside CI, are in doc/crossings.rst: every row is met at all
+CPU on 8 cores (9.1 min and 47 min in the last run). The crossing runs, outside CI, are in doc/crossings.rst: every row is met at all
 seven crossings.
 
 CPU time of each bench at ss_cold, the slowest corner, measured in session 4 as the user time of
