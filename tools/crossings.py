@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
+import csv
 import datetime
 import os
-import re
 import subprocess
 import sys
 import tomllib
@@ -12,11 +12,6 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "crossings/crossings.toml"
 OUTPUT = ROOT / "doc" / "crossings.rst"
 
-# signoff sim prints one line a run of a bench, then one line a row
-RUN_LINE = re.compile(r"^(\w+) (\w+)((?: \w+=[\d.e+-]+)*): (.*)$")
-ROW_LINE = re.compile(r"^row (\w+), (.+?): (.*)$")
-FIGURE = re.compile(r"(\w+)=(\S+?)(?:,|$)")
-
 
 def simulate(corner, benches):
     out = ROOT / "build" / "crossings" / corner
@@ -25,41 +20,34 @@ def simulate(corner, benches):
     print(result.stdout, end="", flush=True)
     if result.returncode != 0:
         sys.exit(f"crossings: {' '.join(command)} exited {result.returncode}\n{result.stderr}")
-    return result.stdout
+    return out / "spec"
 
 
-def parse(text, corner):
-    runs, rows = [], {}
-    for line in text.splitlines():
-        row = ROW_LINE.match(line)
-        if row:
-            name, status, _ = row.groups()
-            rows[name] = status.split(" on the ")[0]
-            continue
-        run = RUN_LINE.match(line)
-        if run and run.group(2) == corner:
-            bench, _, point, figures = run.groups()
-            runs.append((bench, f"{corner}{point}", dict(FIGURE.findall(figures)) or {"run": figures}))
-    return runs, rows
+def reports(folder):
+    """signoff's figures (values.csv) and each row's status (table.md, keyed by the row's about)."""
+    with open(folder / "values.csv", newline="") as handle:
+        values = list(csv.DictReader(handle))
+    status = {}
+    for line in (folder / "table.md").read_text().splitlines()[2:]:
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        status[cells[0]] = cells[-1].split(" on the ")[0]
+    return values, status
 
 
 def table(config, results):
-    rows_of_bench = {}
+    lines, missing = [], []
     for spec in config["spec"]:
-        bench, figure = spec["figure"].split(".")
         bounds = [f"{word} {spec[key]}" for key, word in (("min", ">="), ("max", "<=")) if key in spec]
         limit = " and ".join(bounds) + (f" {spec['unit']}" if "unit" in spec else "")
-        rows_of_bench.setdefault(bench, []).append((spec["name"], figure, limit))
-
-    lines = []
-    for corner, (runs, rows) in results.items():
-        for bench, where, figures in runs:
-            for name, figure, limit in rows_of_bench.get(bench, []):
-                status = rows.get(name, "not judged")
-                value = figures.get(figure, "none")
-                lines.append((bench, where, f"{figure} = {value}", limit, status))
-    missing = [name for name in (spec["name"] for spec in config["spec"])
-               if not any(name in rows for _, rows in results.values())]
+        bench, figure = spec["figure"].split(".")
+        for corner, (values, status) in results.items():
+            row_status = status.get(spec["about"], "not judged")
+            found = [value for value in values if value["row"] == spec["name"]]
+            for value in found:
+                lines.append((bench, value["where"], f"{figure} = {value['value']}", limit, row_status))
+            if not found:
+                missing.append(f"{spec['name']} at {corner}")
+                lines.append((bench, corner, f"{figure}: none", limit, row_status))
     return lines, missing
 
 
@@ -80,14 +68,14 @@ Crossings
 Each block's shortest bench was run once, outside CI, at corners of the project's own that cross
 the specification's ranges, by ``make crossings`` (the configuration crossings/crossings.toml,
 schematic netlists, with the core extracted from its layout). The status of each row is the one
-that signoff printed for that crossing. The figures below are from the run of {datetime.date.today()}.
+in signoff's table for that crossing. The figures below are from the run of {datetime.date.today()}.
 
 {described}
 
 {chr(10).join(body)}
 """
     if missing:
-        text += "\nRows that no run judged: " + ", ".join(missing) + ".\n"
+        text += "\nRows with no figure: " + ", ".join(missing) + ".\n"
     OUTPUT.write_text(text)
 
 
@@ -104,8 +92,8 @@ def main():
     corners = [corner["name"] for corner in config["corner"]]
     workers = max(1, min(len(corners), (os.cpu_count() or 2) // 2))
     with ThreadPoolExecutor(workers) as pool:
-        outputs = list(pool.map(lambda corner: simulate(corner, benches), corners))
-    results = {corner: parse(text, corner) for corner, text in zip(corners, outputs)}
+        folders = list(pool.map(lambda corner: simulate(corner, benches), corners))
+    results = {corner: reports(folder) for corner, folder in zip(corners, folders)}
     lines, missing = table(config, results)
     if not lines:
         sys.exit("crossings: no bench printed a figure")
