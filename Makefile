@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all run test pytest signoff tables crossings layout rules clean
+.PHONY: all run test pytest signoff tables crossings layout rules cosim logic flow datasheet clean
 
 all: test
 
@@ -9,7 +9,7 @@ all: test
 run:
 	$(PYTHON) -m gibrel.trip_table --run --corner tt $(if $(CORES),--cores $(CORES))
 
-test: pytest rules signoff
+test: pytest rules cosim logic signoff
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
@@ -38,6 +38,46 @@ layout:
 rules: layout
 	$(PYTHON) layout/rules.py build/gds/core.gds core | tee build/gds/rules.txt
 	@awk -F' = ' '/_violations = / { count++; if ($$2 != 0) bad = 1 } END { exit count != 2 || bad }' build/gds/rules.txt
+
+# the logic: RTL, the kit's cell models and typical Liberty, and the pin order of the gibrel_logic subcircuit
+STDCELL = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+LIBERTY = $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+CELL_MODELS = $(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2_udp.v
+LOGIC_RTL = rtl/gibrel_seq.sv rtl/gibrel_ready.sv rtl/gibrel_logic.sv
+LOGIC_PINS = vdd vss clk rst_n test refgood flag_latch code3 code2 code1 code0 \
+	dac_code3 dac_code2 dac_code1 dac_code0 flag ready sdo done
+
+# the logic in Icarus for ngspice's d_cosim: build/cosim/gibrel_logic.vvp
+cosim:
+	@test -n "$(PDK_ROOT)" || { echo "cosim: PDK_ROOT is not set"; exit 1; }
+	mkdir -p build/cosim
+	iverilog -g2012 -s gibrel_logic_cosim -o build/cosim/gibrel_logic.vvp $(CELL_MODELS) $(LOGIC_RTL) \
+	  benches/logic/gibrel_logic_cosim.sv 2> build/cosim/iverilog.log || { cat build/cosim/iverilog.log; exit 1; }
+
+# the logic synthesised on the kit's cells (build/logic/gibrel_logic.v), as a SPICE subcircuit (gibrel_logic.sp),
+# and the initial conditions of its idle state for the power bench (idle_state.sp)
+logic:
+	@test -n "$(PDK_ROOT)" || { echo "logic: PDK_ROOT is not set"; exit 1; }
+	mkdir -p build/logic
+	yosys -q -l build/logic/yosys.log -p "read_liberty -lib $(LIBERTY); read_slang $(LOGIC_RTL); \
+	  hierarchy -check -top gibrel_logic; synth -top gibrel_logic -flatten; dfflibmap -liberty $(LIBERTY); \
+	  abc -liberty $(LIBERTY); hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; \
+	  opt_clean -purge; check -assert; tee -q -o build/logic/cells.txt stat -liberty $(LIBERTY); \
+	  write_verilog -noattr -noexpr build/logic/gibrel_logic.v"
+	@grep -E "cells$$|Chip area" build/logic/cells.txt
+	$(PYTHON) tools/netlist_spice.py build/logic/gibrel_logic.v --cells $(STDCELL)/spice/sg13g2_stdcell.spice \
+	  --models $(STDCELL)/verilog/sg13g2_stdcell.v --ports "$(LOGIC_PINS)" --output build/logic/gibrel_logic.sp
+	$(PYTHON) tools/idle_state.py build/logic/gibrel_logic.v --spice build/logic/gibrel_logic.sp \
+	  --models $(CELL_MODELS) --instance xlogic --output build/logic/idle_state.sp
+
+# the logic through the kit's stock OpenROAD flow in build/flow, as the bench seq_flow runs it
+flow:
+	bash flow/seq_flow.sh
+
+# the datasheet's table and plots from the last `signoff run` of the front end (generated, committed);
+# RUN names that run in the table and the plots
+datasheet:
+	$(PYTHON) tools/datasheet.py build/signoff/gibrel "$(RUN)"
 
 clean:
 	rm -rf build

@@ -1,4 +1,4 @@
-comp_delay: clock to comparator output at 2 mV and 1 mV beyond the trip point
+comp_delay: clock to comparator output at 1, 2, 5 and 10 mV beyond the trip point
 
 .include $ROOT/benches/harness/core_fixture.sp
 
@@ -32,14 +32,18 @@ end
 let trip = (low + high)/2
 
 * delay on the third edge, each side of the trip point, to the output that rises
-let overdrive = vector(4)
+let overdrive = vector(8)
 let overdrive[0] = 0.002
 let overdrive[1] = -0.002
 let overdrive[2] = 0.001
 let overdrive[3] = -0.001
-let delay = vector(4)
+let overdrive[4] = 0.005
+let overdrive[5] = -0.005
+let overdrive[6] = 0.01
+let overdrive[7] = -0.01
+let delay = vector(8)
 let index = 0
-while index lt 4
+while index lt 8
   let input = trip + overdrive[index]
   alter vdiff dc = $&input
   tran 20p 10.5n
@@ -70,6 +74,14 @@ end
 if delay[2] gt 0 and delay[3] gt 0
   let worst = max(delay[2], delay[3])
   echo "delay_1mv_ns = $&worst"
+end
+if delay[4] gt 0 and delay[5] gt 0
+  let worst = max(delay[4], delay[5])
+  echo "delay_5mv_ns = $&worst"
+end
+if delay[6] gt 0 and delay[7] gt 0
+  let worst = max(delay[6], delay[7])
+  echo "delay_10mv_ns = $&worst"
 end
 .endc
 .end

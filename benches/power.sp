@@ -1,11 +1,27 @@
-Gibrel supply power at 250 MHz with the flag toggling every cycle
+Gibrel supply power at 250 MHz with the flag toggling every cycle and the logic idle on transistors
 .include $ROOT/ip/core.sp
 .include $ROOT/ip/gibrel.sp
-.include $ROOT/benches/harness/front_end.sp
+.include $ROOT/benches/harness/fixture.sp
+.include $ROOT/benches/harness/code_pins.sp
+.include $ROOT/build/logic/gibrel_logic.sp
+
+* normal mode: rst_n high, test low; the logic selects the code pins and gates flag with ready
+vrst_n rst_n 0 {vdd}
+vtest test 0 0
+xdut vdd 0 sensep sensen vref clk dac_code3 dac_code2 dac_code1 dac_code0 flag_latch refgood gibrel
+xlogic vdd 0 clk rst_n test refgood flag_latch code3 code2 code1 code0 dac_code3 dac_code2 dac_code1 dac_code0
++ flag ready sdo done gibrel_logic
+
+* the logic starts in its idle state after the ready count, which the bench checks below, because the count
+* itself would take 130 periods
+.include $ROOT/build/logic/idle_state.sp
+
+* flag drives a kit flip-flop input
+xload flag_q flag_qn clk flag vddb vddb 0 sg13g2_dfrbp_1
 
 .control
 set num_threads=1
-save flag sp_src sn_src i(vdd) i(vsp) i(vsn)
+save flag ready sp_src sn_src i(vdd) i(vsp) i(vsn) xlogic.gated_clk
 
 * code 8 (60 mV); the shunt alternates between 50 and 70 mV between clock edges
 let code = 8
@@ -29,11 +45,19 @@ let half = supply / 2
 meas tran fourth_rise when v(flag)=$&half rise=4 td=16.5n > /dev/null
 meas tran fourth_fall when v(flag)=$&half fall=4 td=16.5n > /dev/null
 
-let vdd_uw = vdd_w * 1e6
-let rail_uw = rail_w * 1e6
-let power_uw = vdd_uw + rail_uw
-echo "vdd_uw = $&vdd_uw"
-echo "rail_uw = $&rail_uw"
-echo "power_uw = $&power_uw"
+* idle logic: ready high and the gated clock parked for the whole run, or the run is void
+meas tran ready_min min v(ready) > /dev/null
+meas tran gated_max max v(xlogic.gated_clk) > /dev/null
+let idle = ready_min gt half and gated_max lt half
+if idle
+  let vdd_uw = vdd_w * 1e6
+  let rail_uw = rail_w * 1e6
+  let power_uw = vdd_uw + rail_uw
+  echo "vdd_uw = $&vdd_uw"
+  echo "rail_uw = $&rail_uw"
+  echo "power_uw = $&power_uw"
+else
+  echo "Error: power: the logic left its idle state (ready $&ready_min V, gated clock up to $&gated_max V)"
+end
 .endc
 .end

@@ -10,7 +10,8 @@ rref vref_src vref 1k
 * the bias runs from its own probe, so its current shows whether it has started
 vbiasprobe vdd vddbias 0
 xbias vddbias 0 vbn vcp bias
-xvtoi vdd 0 vref vbn vcp iref_out icas vtoi
+xvtoi vdd 0 vref vbn vcp iref_out icas idet vtoi
+xrefgood vdd 0 vref vbn idet good refgood
 vprobe iref_out iref 0
 
 * dac at code 0, inp and inn from the dividers at the sense common mode
@@ -37,7 +38,7 @@ shold vbn 0 hold 0 holdswitch
 
 .control
 set num_threads=1
-save i(vprobe) i(vbiasprobe) v(xvtoi.fb) v(vbn)
+save i(vprobe) i(vbiasprobe) v(xvtoi.fb) v(vbn) v(good)
 
 * run 1: supply ramp, every node at 0 V
 tran 10n 20u uic
@@ -52,6 +53,14 @@ let ibias_ramp = ibias[length(ibias) - 1]
 let settle_us = settle*1e6
 echo "settle_us = $&settle_us"
 echo "fb_error_pct = $&fb_error_pct"
+
+* the detector's last rise, and the settling that the ready count must still cover after it
+let good = v(good)
+let good_rise = vecmax(time*(good lt supply/2))
+let good_us = good_rise*1e6
+let after_good_ns = (settle - good_rise)*1e9
+echo "good_us = $&good_us"
+echo "after_good_ns = $&after_good_ns"
 set bias_ramp = "$&ibias_ramp"
 destroy all
 
@@ -75,6 +84,10 @@ let fb = v(xvtoi.fb)
 let fb_error_pct = 100*abs(fb[length(fb) - 1]/0.5 - 1)
 let bias_error_pct = 100*abs(ibias_end/$bias_ramp - 1)
 let restart_us = (max(iref_settle, bias_settle) - 100n)*1e6
+let good = v(good)
+let good_rise = vecmax(time*(good lt supply/2))
+let after_good_restart_ns = (iref_settle - good_rise)*1e9
+echo "after_good_restart_ns = $&after_good_restart_ns"
 let bias_ua = abs(ibias_end)*1e6
 echo "restart_us = $&restart_us"
 echo "fb_error_pct = $&fb_error_pct"

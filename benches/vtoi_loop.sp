@@ -8,7 +8,8 @@ vref vref_src 0 0.5
 rref vref_src vref 1k
 
 xbias vdd 0 vbn vcp bias
-xvtoi vdd 0 vref fb sense vbn vcp iref icas vtoi_core
+xvtoi vdd 0 vref fb sense vbn vcp iref icas idet vtoi_core
+xrefgood vdd 0 vref vbn idet good refgood
 
 * the inductor closes the loop for the operating point, the capacitor injects at sense for ac
 lopen fb sense 1e6

@@ -130,6 +130,55 @@ Power margin too small for the drawn core and the logic
    lengthened to keep their current density: 198.4 uW at tt (power bench, session 4, schematic). The
    attempt is recorded in "Attempts on the power row".
 
+Ready and logic
+---------------
+
+Ready count set from the start-up bench
+   The detector rises once the copy of Iref through 11 Ru passes VREF, while the reference still has
+   up to 9 % to go. In the start-up bench the reference reached 1 % of its final value 274, 311 and
+   493 ns after the detector at tt, ss_cold and ff_hot (supply ramp) and 147, 128 and 16 ns after it
+   (bias restarted from zero current; startup bench, schematic, session 5). At ff_hot the V-to-I loop
+   still recovers from the end of the reference's ramp. The count of 32 edges used while the logic was
+   written covered none of these cases, so it is 128 edges, which with the two edges of the detector's
+   synchroniser give 520 ns. The rows ready_cover and ready_cover_restart hold the settling to 508 ns,
+   three edges less, so that one decision fits after it.
+
+Idle logic by nodesets did not hold
+   The power bench starts the transistor-level logic in its idle state after the ready count, since
+   the count itself would take 130 periods of the whole circuit. A .nodeset on every flip-flop's Q was
+   lost in the operating point's gmin stepping, and every flip-flop came up cleared, with ready low and
+   the clock gate open. tools/idle_state.py now takes the idle state from an Icarus run of the
+   synthesised netlist and writes .ic lines on Q and on the slave latch's inner nodes. The bench checks
+   that ready stays high and the gated clock stays parked, and voids the run otherwise.
+
+Cosimulation twice as slow as the same circuit without it
+   With any XSPICE device in the circuit, ngspice cuts trtol from 7 to 1. 300 ns of the read-out bench
+   took 159 s of CPU at tt, and 111 s with ``set xtrtol=7`` (read-out deck, tt, session 5). The benches
+   with the logic in Icarus set xtrtol to 7, the value every other bench runs at.
+
+Vectors of the cosimulated logic reversed
+   d_cosim passes the nodes of each list to the Verilog vector from its top bit down, so a list written
+   from bit 0 up swapped the clock with code3 and the read-out bench saw ready follow rst_n. A stub
+   module with one asymmetric output showed the order; the lists now run from the top bit.
+
+Stop condition left armed after a resume
+   The read-out bench stops the transient when ready rises, raises test and resumes until done. The
+   first condition stayed armed and stopped the run again at once. The bench deletes it before it
+   sets the second.
+
+Time reversal in the cosimulation at ss_cold
+   The read-out bench at ss_cold stopped at 2.23 us with "Error: time reversal" from the Icarus shim:
+   ngspice had rejected a step after the logic had advanced, and asked for a time 6 ps earlier. The
+   shim carries on when the step back is under one tick of the Verilog time precision, which was 1 ps
+   in the RTL. The RTL and the cosimulation wrapper now use a 10 ps precision, that of the kit's cell
+   models, which no timing of the logic comes near.
+
+Brown-out window took in the flag that rises with ready
+   With the slow clock the steps are up to 10 ns long, and the window in which flag must stay low
+   ended on ready's rise, so its last interval held the flag that rises with ready and the bench
+   printed early_flag = 1. The samples of that run (tt) show flag low over the whole window. The
+   window now ends 5 ns before ready rises.
+
 Benches
 -------
 

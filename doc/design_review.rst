@@ -4,7 +4,7 @@ Design review
 The plan was reviewed against the specification before design work started, and the findings below
 were folded into the architecture. A second reading of the plan added the cases R1 to R4, a review of
 the changed plan added the findings 12 to 15, and a review of the first circuit added C1 to C4. Each
-row names the test or run that covers the case, or the step that will bring it.
+row names the test or run that covers the case.
 
 .. list-table::
    :header-rows: 1
@@ -51,7 +51,9 @@ row names the test or run that covers the case, or the step that will bring it.
      - Test mode could read stale or false samples after a code change.
      - serious
      - Steered units only; the sequencer waits, votes 3 of 4 and shifts out a trip bit.
-     - steered units in the DAC now; the sequencer and its readout bench are not built yet
+     - readout bench at every corner (row test_readout); seq_bench cases for code 0 with and without
+       a trip, a flag high on 2 of 4 samples, and rst_n pulsed mid-sequence; its behavioural front end
+       has the three-edge latency and a 30.6 ns lag of the threshold after a code change
    * - 7
      - At minimum length the latch regenerates in weak inversion at ss_cold and the input pair
        lacks headroom.
@@ -73,7 +75,7 @@ row names the test or run that covers the case, or the step that will bring it.
      - FLAG is undefined while the reference starts, so a live rail trips at every power-up.
      - moderate
      - A ready detector holds FLAG low until the DAC reference has settled.
-     - not built yet (ready detector and its power-up bench stand in the pending list)
+     - powerup bench at every corner (row powerup_quiet); brownout and brownout_high benches
    * - 11
      - Unequal capacitance on INP and INN turns the common-mode kick at each edge into a
        differential error.
@@ -87,24 +89,25 @@ row names the test or run that covers the case, or the step that will bring it.
      - comp_delay first finds the core's own trip point, then applies the overdrive beyond it in
        both directions and reports the slower delay. Trip and cm_shift will run on the extracted
        core once it is drawn.
-     - comp_delay bench; the extracted-core runs are not built yet
+     - comp_delay bench; trip and cm_shift benches on the extracted core
    * - R2
      - The sequencer clocked at 250 MHz in normal mode uses up the power margin.
      - serious
-     - The sequencer's clock will be gated off outside test mode, and the idle sequencer will be
-       part of the power bench.
-     - not built yet (sequencer)
+     - The logic's clock is gated off outside test mode, and the idle logic is part of the power
+       bench as the kit's transistor-level cells.
+     - power bench (row power); seq_bench checks that the gated clock stops when idle
    * - R3
      - A sequencer that does not wait for ready reads a wrong code soon after power-up.
      - serious
-     - The sequencer will hold at code 15 until a synchronised ready is high and restart when it
-       falls.
-     - not built yet (sequencer, readout bench with late ready)
+     - The sequencer holds code 15 until a synchronised ready is high and restarts when it falls.
+     - seq_bench cases for ready rising late and falling mid-sequence; readout_late bench (row
+       test_readout_late)
    * - R4
      - Ready at 5 % lets a 91 mV shunt trip at code 15 while the reference settles.
      - moderate
-     - Ready will rise only once the reference is within 1 % and a fresh decision has been made.
-     - not built yet (ready detector, power-up bench with the shunt 4 mV under the 95 mV threshold)
+     - Ready rises only once the reference is within 1 % and a fresh decision has been made.
+     - powerup bench with the shunt 4 mV under the 95 mV threshold at every corner (row
+       powerup_quiet); startup bench (rows ready_cover and ready_cover_restart)
    * - 12
      - With the logic's clock stopped outside test mode, a tester that drops test after done leaves
        the DAC at the read-out code, and a test raised after ready is never seen if the clock gate's
@@ -113,22 +116,23 @@ row names the test or run that covers the case, or the step that will bring it.
      - The gate's enable is the raw test pin OR the synchronised test OR a busy bit OR NOT ready; the
        clock runs on leaving test mode until the DAC follows the CODE pins, and the CODE path is
        combinational in normal mode.
-     - not built yet (sequencer: seq_bench cases for test raised after ready, dropped mid-sequence and
-       after done, and a second read-out without reset; readout bench)
+     - seq_bench cases for test raised after ready, dropped mid-sequence and after done, and a second
+       read-out without reset; readout bench
    * - 13
      - A ready counted only from rst_n misses a brown-out, and a warm reset blinds FLAG for the whole
        count.
      - moderate
      - A reference-good detector (a copy of Iref through 11 Ru against VREF) and a short count after
        it; the detector falling clears ready and the count at once.
-     - not built yet (ready detector: power-up bench with a brown-out and a warm-reset case)
+     - brownout and brownout_high benches (rows brownout_quiet, brownout_blind and brownout_flag);
+       warm_reset bench (row warm_reset_flag); seq_bench checks the count
    * - 14
      - A count of 2^11 edges before ready puts 2,051 periods ahead of every read-out and of the power
        bench's window, about an hour of CPU a corner.
      - serious
      - The short count of finding 13; whole-circuit benches start with the detector up, and the count
        is shown in Icarus and in a power-up bench.
-     - not built yet (CPU of the readout and power benches at ss_cold with the extracted core)
+     - CPU of the whole-circuit benches with the logic, recorded in the README
    * - 15
      - The clock-gating cell, the FLAG AND and the first synchroniser stage take about 9 of the
        16.6 uW that the first circuit left in the power row, leaving about 22 fF of switched wiring
@@ -136,7 +140,7 @@ row names the test or run that covers the case, or the step that will bring it.
      - moderate
      - Power was found in the design before the core was drawn: the unit resistor went from 10 to
        15 kOhm, and the power bench printed 198.4 uW at tt on the schematic.
-     - power row on the extracted core; with the idle logic, not built yet (sequencer)
+     - power row on the extracted core with the idle logic on transistors
    * - C1
      - The start-up bench timed the reference current to 1 % of its own final value, so it could not
        tell a right end state from a wrong one, and it passed unchanged with the bias's start-up

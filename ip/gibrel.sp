@@ -1,7 +1,8 @@
-.subckt gibrel vdd vss sensep sensen vref clk code3 code2 code1 code0 flag
+.subckt gibrel vdd vss sensep sensen vref clk code3 code2 code1 code0 flag refgood
 xdivider sensep sensen inp inn vss divider
 xbias vdd vss vbn vcp bias
-xvtoi vdd vss vref vbn vcp iref icas vtoi
+xvtoi vdd vss vref vbn vcp iref icas idet vtoi
+xrefgood vdd vss vref vbn idet refgood refgood
 xdac vdd vss iref icas code3 code2 code1 code0 inp inn dac
 xcore vdd vss clk inp inn flag core
 
@@ -11,4 +12,5 @@ xwsensen sensen vss cparasitic c=10f
 xwvref vref vss cparasitic c=5f
 xwiref iref vss cparasitic c=5f
 xwicas icas vss cparasitic c=5f
+xwidet idet vss cparasitic c=5f
 .ends gibrel

@@ -1,9 +1,9 @@
-.subckt vtoi vdd vss vref vbn vcp iref icas
+.subckt vtoi vdd vss vref vbn vcp iref icas idet
 * the loop closes here, so that the loop-gain bench can open it between fb and sense
-xcore vdd vss vref fb fb vbn vcp iref icas vtoi_core
+xcore vdd vss vref fb fb vbn vcp iref icas idet vtoi_core
 .ends vtoi
 
-.subckt vtoi_core vdd vss vref fb sense vbn vcp iref icas
+.subckt vtoi_core vdd vss vref fb sense vbn vcp iref icas idet
 
 * input stage
 * m1, m2 8u/4u: vgs 0.28 V at ss_cold leaves 0.2 V for the tail; area for 1 mV offset sigma
@@ -68,6 +68,19 @@ xccas3 iref vcp csrc vdd sg13_lv_pmos w=4u l=1u
 xccas4 iref vcp csrc vdd sg13_lv_pmos w=4u l=1u
 xccas5 iref vcp csrc vdd sg13_lv_pmos w=4u l=1u
 
+* detector copy
+* five pass units under five cascodes, the same stack as the reference copy, into the detector's 11 ru
+xdcopy1 dsrc vpg vdd vdd sg13_lv_pmos w=8u l=4u
+xdcopy2 dsrc vpg vdd vdd sg13_lv_pmos w=8u l=4u
+xdcopy3 dsrc vpg vdd vdd sg13_lv_pmos w=8u l=4u
+xdcopy4 dsrc vpg vdd vdd sg13_lv_pmos w=8u l=4u
+xdcopy5 dsrc vpg vdd vdd sg13_lv_pmos w=8u l=4u
+xdcas1 idet vcp dsrc vdd sg13_lv_pmos w=4u l=1u
+xdcas2 idet vcp dsrc vdd sg13_lv_pmos w=4u l=1u
+xdcas3 idet vcp dsrc vdd sg13_lv_pmos w=4u l=1u
+xdcas4 idet vcp dsrc vdd sg13_lv_pmos w=4u l=1u
+xdcas5 idet vcp dsrc vdd sg13_lv_pmos w=4u l=1u
+
 * cascode gate feed
 * one plain pass unit: the icas node sits up to 0.75 V at ss_cold, leaving no room for a cascode
 xcopy6 icas vpg vdd vdd sg13_lv_pmos w=8u l=4u
@@ -78,6 +91,7 @@ xwfb fb vss cparasitic c=5f
 xwsense sense vss cparasitic c=2f
 xwsrc src vss cparasitic c=2f
 xwcsrc csrc vss cparasitic c=2f
+xwdsrc dsrc vss cparasitic c=2f
 xwtsrc tsrc vss cparasitic c=2f
 xwd1 d1 vss cparasitic c=2f
 xwtail tail vss cparasitic c=2f

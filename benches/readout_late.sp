@@ -1,0 +1,24 @@
+Gibrel test-mode read-out with 52.5 mV across the shunt, the tester starting before ready is up
+.include $ROOT/ip/core.sp
+.include $ROOT/ip/gibrel.sp
+.include $ROOT/benches/harness/logic_cosim.sp
+
+.control
+set num_threads=1
+* xspice would cut trtol to 1 and double the run time; the analog blocks are judged at 7 elsewhere
+set xtrtol=7
+save ready sdo done test dac_code3 dac_code2 dac_code1 dac_code0 flag_latch
+
+* 52.5 mV forced; the code pins ask for 35 mV, which test mode overrides
+alter @vshunt[pwl] = [ 0 32.5e-3 1 32.5e-3 ]
+let code = 3
+.include $ROOT/benches/harness/set_code.ctl
+
+* test rises at 20 ns, 10 ns after rst_n and about 500 ns before ready
+alter @vtest[pwl] = [ 0 0 20n 0 20.1n $&supply ]
+let half = supply / 2
+stop when v(done) > $&half
+tran 20p 4u
+.include $ROOT/benches/harness/readout.ctl
+.endc
+.end

@@ -1,0 +1,16 @@
+module pair(a, b, y);
+  input a;
+  input b;
+  output y;
+  wire n1;
+  wire n2;
+  sg13g2_inv_1 first (
+    .A(a),
+    .Y(n1)
+  );
+  sg13g2_nand2_1 second (
+    .A(n2),
+    .B(b),
+    .Y(y)
+  );
+endmodule

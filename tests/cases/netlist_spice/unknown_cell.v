@@ -1,0 +1,15 @@
+module pair(a, b, y);
+  input a;
+  input b;
+  output y;
+  wire n1;
+  sg13g2_inv_1 first (
+    .A(a),
+    .Y(n1)
+  );
+  sg13g2_nand7_1 second (
+    .A(n1),
+    .B(b),
+    .Y(y)
+  );
+endmodule
