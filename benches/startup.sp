@@ -38,7 +38,7 @@ shold vbn 0 hold 0 holdswitch
 
 .control
 set num_threads=1
-save i(vprobe) i(vbiasprobe) v(xvtoi.fb) v(vbn) v(good)
+save i(vprobe) i(vbiasprobe) v(xvtoi.fb) v(vbn) v(good) v(idet) v(vref)
 
 * run 1: supply ramp, every node at 0 V
 tran 10n 20u uic
@@ -61,6 +61,13 @@ let good_us = good_rise*1e6
 let after_good_ns = (settle - good_rise)*1e9
 echo "good_us = $&good_us"
 echo "after_good_ns = $&after_good_ns"
+
+* the detector's copy of iref through 11 ru against vref, 11/10 by the count of units
+let idet = v(idet)
+let vref = v(vref)
+let ratio = idet[length(idet) - 1]/vref[length(vref) - 1]
+let ratio_error_pct = 100*abs(ratio/1.1 - 1)
+echo "ratio_error_pct = $&ratio_error_pct"
 set bias_ramp = "$&ibias_ramp"
 destroy all
 

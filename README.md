@@ -27,16 +27,33 @@ Iref / 10 from the positive divided node. The shunt threshold is therefore
 (4 + code) x 5 mV, a ratio of identical rppd units times the reference. A fully differential
 double-tail dynamic comparator decides at every clock edge, and an SR latch with a buffer holds FLAG.
 
+A reference-good detector passes a copy of Iref through 11 Ru and compares it with VREF, so it rises
+once the reference is above 10/11 of its final value at every corner. The logic synchronises it and
+counts 128 clock edges, which cover the rest of the settling to 1 % and one decision, before it raises
+ready; FLAG is the latch's output AND ready. The logic is SystemVerilog on the kit's standard cells
+(`rtl/`): the ready count, a test sequencer that steps the code down from 15 and shifts out the first
+code that trips, the select between the CODE pins and the sequencer, and a kit clock-gating cell that
+stops the logic's clock whenever it has nothing to do. The datasheet, `doc/datasheet.rst`, describes
+the test mode, the power-up behaviour and every result.
+
 ## Ports
+
+The top level is `gibrel_top` (`rtl/gibrel_top.sv`), the analog macro `gibrel` (`ip/gibrel.sp`) with
+the logic `gibrel_logic`.
 
 | port | direction | level | function |
 |---|---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V | one supply and ground; the substrate is vss |
 | sensep, sensen | input | 0.9 to 1.3 V common mode | Kelvin pins of the shunt |
-| vref | input | 0.5 V | reference, gate input of the V-to-I op-amp |
+| vref | input | 0.5 V | reference, gate inputs of the V-to-I op-amp and the detector |
 | clk | input | CMOS, 250 MHz | a rising edge starts a decision |
-| code3..code0 | input | CMOS, static | threshold = 20 + 5 x code mV |
-| flag | output | CMOS, 20 fF | decision of the last edge, held by the SR latch |
+| code[3:0] | input | CMOS, static | threshold = 20 + 5 x code mV |
+| test | input | CMOS | test mode; the DAC returns to the CODE pins as soon as it falls |
+| rst_n | input | CMOS | asynchronous reset, released through a synchroniser |
+| flag | output | CMOS, 20 fF | decision of the last edge, held by the SR latch, low while ready is low |
+| ready | output | CMOS | reference settled and one decision made |
+| sdo | output | CMOS | read-out: start bit, trip bit, code MSB first, one bit a clock |
+| done | output | CMOS | read-out complete, high until test falls |
 
 The comparator and the SR latch form the drawn cell `core`, 20.6 x 22.8 um, whose layout is made by
 `layout/core.py` from the kit's device PCells, with the input quad in common centroid between dummy
@@ -45,66 +62,87 @@ simulated from their schematics.
 
 ![core layout](doc/core_layout.png)
 
-The ready output, the test sequencer with its test, rst_n, sdo and done pins, and the model are
-later steps and stand in `signoff/pending`.
+The logic goes through the kit's stock OpenROAD flow (`flow/`), 249 cells on 137 x 137 um. Its DRC
+in the flow's KLayout deck runs with the deck's density rules switched off: they bound the fill of a
+whole chip, which a block this size can't meet alone, and the chip's fill does.
+
+![logic layout](doc/logic_layout.png)
 
 ## Results
 
-The figures below are from the `signoff run` that `make test` made in the clean-clone CI of session 4
-(2026-12-25, commit "CI: fail at once without the kit's root or the Python that draws its PCells"; the
-last clean-clone CI run of the session, at commit "List the note on estimated wire loads that LVS
-refuses", printed the same figures).
-Every bench that holds the core simulates its layout as extracted by Magic (capacitance only); the
-divider, bias, V-to-I converter and DAC are simulated from their schematics. signoff's own table marks
-every row "on the schematic" because the other blocks are, while its netlist of the core is the
-extracted one. The verdict of that run was SIGNOFF OPEN for both configurations: every row that was
-run is met, and the rows still open are the parts not built yet and the two rule counts that signoff
-does not take, all listed in `signoff/pending`.
+The figures below are from the `signoff run` that `make test` made in the clean-clone CI run of
+session 5 (2026-12-25, commit f005a32, "Ready detector, test sequencer with clock gating, the model
+and the datasheet"). Every bench that holds the core simulates its layout as extracted by Magic
+(capacitance only); the divider, bias, V-to-I converter, detector and DAC are simulated from their
+schematics, and the logic either in Icarus through d_cosim or, in the power bench, as the kit's
+transistor-level cells. signoff's own table marks every row "on the schematic" because the other
+blocks are, while its netlist of the core is the extracted one. The front end's configuration ended
+SIGNOFF PASS; the core's ends SIGNOFF OPEN because signoff does not take the figures of the
+project's rule counts (`signoff/pending`). The datasheet's table (`doc/datasheet_rows.rst`, made by
+`tools/datasheet.py` from that run) lists every row.
 
-| row | limit | figure | worst corner | netlist | status |
+| row | limit | figure | worst corner | source | status |
 |---|---|---|---|---|---|
 | comp_delay, 2 mV beyond the core's own trip point, slower polarity | <= 1.5 ns | 1.060 ns (0.673 to 1.060) | ss_cold | extracted core | met |
 | offset_sigma, 40 samples a corner | <= 3 mV | 2.26 mV (tt 1.63, ss_cold 1.53) | ff_hot | extracted core | met |
 | trip_error, every code | within +-3 mV | -0.5 to -0.3 mV | ff_hot | extracted core | met |
 | cm_shift, codes 0 and 15, 0.9 to 1.3 V | <= 2 mV | 0.3 mV | tt | extracted core | met |
-| trips_all_codes, one 5 mV step under and over each threshold | 16 | 16 | tt | extracted core | met |
-| flag_latency, worst step time bisected to 10 ps | <= 6 ns | 5.00 ns (4.52 to 5.00) | ss_cold | extracted core | met |
-| power, vdd and both sense pins | <= 250 uW | 207.5 uW (vdd 150.7, rail 56.8) | tt | extracted core | met |
-| vtoi_phase_margin | >= 45 deg | 68.0 deg | ff_hot | schematic | met |
-| startup, reference current to 1 % | <= 10 us | 1.67 us | ss_cold | schematic | met |
+| test_readout, 52.5 mV in test mode | code 5 to 7 | 6 at every corner | | extracted core, logic in Icarus | met |
+| power, vdd and both sense pins, idle logic on transistors | <= 250 uW | 222.1 uW | tt | extracted core | met |
+| model_agreement, 16 codes | <= 1 mV | 0.135 mV | tt | model against extracted core | met |
+| trips_all_codes | 16 | 16 | tt | extracted core | met |
+| flag_latency, worst step time bisected to 10 ps | <= 6 ns | 5.13 ns (4.58 to 5.13) | ss_cold | extracted core | met |
+| vtoi_phase_margin | >= 45 deg | 65.9 deg | ff_hot | schematic | met |
+| startup, reference current to 1 % | <= 10 us | 2.34 us | ss_cold | schematic | met |
+| seq_bench, seq_reset | 0 | 0 failures, 0 unknown outputs | | Icarus | met |
+| seq_route, seq_setup, seq_hold, 5 % derate | 0, >= 0, >= 0 | 0 violations, 1.096 ns, 0.118 ns | slow and fast | OpenROAD flow | met |
 | offset_sigma_stretch | <= 1.5 mV | 2.26 mV | ff_hot | extracted core | missed (stretch goal) |
-| comp_delay_stretch, 1 mV overdrive | <= 0.8 ns | 1.11 ns (0.70 to 1.11) | ss_cold | extracted core | missed (stretch goal) |
-| dac_unit_shift (project's own) | <= 0.5 % | 0.128 % | ff_hot | schematic | met |
-| dac_leakage (project's own) | <= 10 nA | 0.99 nA | ss_cold | schematic | met |
-| dac_inn_current (project's own) | <= 10 nA | 0.39 nA | ff_hot | schematic | met |
-| startup_end, feedback node against VREF (project's own) | <= 1 % | 0.16 % | ff_hot | schematic | met |
-| restart, from the bias's zero-current state (project's own) | <= 10 us | 0.30 us | ss_cold | schematic | met |
-| bias_end, bias current after the restart (project's own) | <= 1 % | 0.0005 % | ff_hot | schematic | met |
+| comp_delay_stretch, 1 mV overdrive | <= 0.8 ns | 1.105 ns (0.704 to 1.105) | ss_cold | extracted core | missed (stretch goal) |
+| test_readout_late, test raised before ready (project's own) | code 5 to 7 | 6 | tt | extracted core, logic in Icarus | met |
+| powerup_quiet, 91 mV at code 15 from a supply ramp (project's own) | no flag | no flag at any corner | | extracted core, logic in Icarus | met |
+| brownout_quiet, brownout_blind, brownout_flag (project's own) | no flag at 0.5x; none until ready, then high at 1.5x | met | tt | extracted core, logic in Icarus | met |
+| warm_reset_flag (project's own) | <= 534 ns | 524.6 ns | tt | extracted core, logic in Icarus | met |
+| ready_cover, ready_cover_restart (project's own) | <= 508 ns | 493.4 ns, 147.1 ns | ff_hot, tt | schematic | met |
 | core: DRC in the kit's KLayout deck, LVS | 0, match | 0, 38 devices and 6 ports match | | layout | met |
 | core: lub_violations, wide_space_violations (project's own) | 0 | 0, 0 from `make rules` | | layout | open: signoff does not take the figures (`signoff/pending`) |
-| test_readout, model_agreement, seq_* | | not built yet | | | open, in `signoff/pending` |
 
-The drawn core measures 20.6 x 22.8 um (470 um2) and adds 62 fF of extracted wiring. Against the
-schematic with its estimated wire loads, the power row rose from 198.4 to 207.5 uW and the trip error
-moved from +0.04..+0.20 to -0.5..-0.3 mV, a systematic offset of the drawn core. Both planted faults
-were caught in the same run: the DAC weight swap by trips_all_codes (8 codes at tt), and the swapped
-gate order of one quad row by the core's LVS. The whole `.ci/run` took 8.5 min wall and 46 min of
-CPU on 8 cores (9.1 min and 47 min in the last run). The crossing runs, outside CI, are in doc/crossings.rst: every row is met at all
-seven crossings.
+The model (`gibrel/model.py`) puts each code's trip point at (4 + code) x VREF / 100 plus the
+comparator's offset and its common-mode slope, the DAC's gain and unit errors, the divider's
+mismatch times the common mode, and noise. Its parameters come from block runs that the model bench
+makes at the run's corner. The noise is an estimate from .noise (ngspice has no periodic noise
+analysis): 281 uV rms at the shunt at code 15 at tt. The model's trip probability against the shunt
+voltage and its trip-error yield across dies (untrimmed, 73.5 % of dies within +-3 mV at every code,
+dominated by the comparator's offset) are plotted in the datasheet.
 
-CPU time of each bench at ss_cold, the slowest corner, measured in session 4 as the user time of
-`signoff sim signoff/gibrel.toml BENCH --corner ss_cold -j 1` with the extracted core, five runs side
-by side, against the budget of the architecture (section "Benches"):
+Four planted faults were caught in the same run: the DAC weight swap by trips_all_codes, one
+mistyped Rvi unit by the project's own detector_ratio row (it moves the model's DAC gain to -3.2 %),
+the 2-of-4 vote in the sequencer by seq_bench, and the swapped gate order of one quad row by the
+core's LVS.
+
+CPU time of the whole-circuit benches with the logic, as the elapsed time of each run in that CI
+run, each on one core with the other runs side by side:
+
+| bench | corner | time of one run |
+|---|---|---|
+| readout | tt, ss_cold, ff_hot | 864 s, 816 s, 892 s |
+| readout_late | tt | 819 s |
+| powerup | tt, ss_cold, ff_hot | 184 s, 194 s, 173 s |
+| brownout, brownout_high | tt | 366 s, 373 s |
+| warm_reset | tt | 257 s |
+| power (idle logic on transistors) | tt | 236 s |
+| model (two ngspice runs side by side) | tt | 189 s |
+
+CPU time of the other benches at ss_cold, measured in session 4 as the user time of
+`signoff sim signoff/gibrel.toml BENCH --corner ss_cold -j 1` with the extracted core:
 
 | bench | CPU at ss_cold | budget at one corner |
 |---|---|---|
-| comp_delay | 18 s | < 30 s |
-| comp_offset | 11.6 s a sample (23.2 s for 2) | < 15 s a sample |
+| comp_delay | 18 s (before the 5 and 10 mV points were added) | < 30 s |
+| comp_offset | 11.6 s a sample | < 15 s a sample |
 | trip | 183 s | < 6 min |
 | cm_shift | 71 s | < 2 min |
 | response | 126 s | < 3 min |
 | latency | 104 s | < 3 min |
-| power | 21 s | < 1 min |
 | vtoi_loop | 3.2 s | < 10 s |
 | startup | 16 s | < 1 min |
 | dac_unit | 4.0 s | project's own bench, no budget |
@@ -114,27 +152,34 @@ by side, against the budget of the architecture (section "Benches"):
 `make run` simulates the whole front end at the typical corner, one run a code on every core
 (`CORES=n` for fewer), and prints the trip point of each code as its run ends. `make layout` draws
 the core into `build/gds/core.gds`, and `make rules` measures LU.b and the wide-metal spacing on it.
-`make test` runs the unit tests, `make rules` and `signoff run` on every configuration in `signoff/`,
-then prints `signoff/pending`. `make crossings` runs each block's shortest bench at the crossings
-of the ranges, outside CI, and writes `doc/crossings.rst`. CI runs `.ci/run`, which installs the Python packages in a fresh virtual
-environment and calls `make test`. `make tables` rewrites the gm/ID and delay tables in `doc/tables`
-from the kit's models.
+`make cosim` compiles the logic for ngspice's d_cosim, `make logic` synthesises it on the kit's cells
+and writes its SPICE netlist with the initial conditions of its idle state, and `make flow` takes it
+through the stock OpenROAD flow. `make test` runs the unit tests, `make rules`, `make cosim`,
+`make logic` and `signoff run` on every configuration in `signoff/`, then prints `signoff/pending`.
+`make datasheet RUN="name"` rewrites the datasheet's table and plots from the last `signoff run`.
+`make crossings` runs each block's shortest bench at the crossings of the ranges, outside CI, and
+writes `doc/crossings.rst`. `make tables` rewrites the gm/ID and delay tables in `doc/tables` from the
+kit's models. CI runs `.ci/run`, which installs the Python packages in a fresh virtual environment
+and calls `make test`.
 
-The project needs `signoff`, the sign-off command of this machine, together with ngspice 45 and the
-IHP SG13G2 kit under `$PDK_ROOT`. The last line of `signoff run` is its verdict, and only SIGNOFF PASS
-is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which also
-lists the parts not built yet.
+The project needs `signoff`, the sign-off command of this machine, together with ngspice 45 (with
+d_cosim and Icarus's libvvp), Icarus Verilog, Yosys with read_slang, the OpenROAD flow under
+`$FLOW_HOME` with OpenSTA and KLayout, and the IHP SG13G2 kit under `$PDK_ROOT`. The last line of
+`signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
+that failed stands in `signoff/pending`.
 
 ## Layout of the project
 
 | folder | contents |
 |---|---|
-| `ip/` | one hand-written SPICE subcircuit a block: divider, bias, vtoi, dac, comparator, srlatch, core (comparator and SR latch) and the top, gibrel |
+| `ip/` | one hand-written SPICE subcircuit a block: divider, bias, vtoi, refgood (the detector), dac, comparator, srlatch, core (comparator and SR latch) and the analog macro, gibrel |
+| `rtl/` | the logic in SystemVerilog: ready count, test sequencer, logic block with the clock gate, and the top, gibrel_top |
+| `flow/` | the configuration, constraints and script of the stock OpenROAD flow |
 | `layout/` | the drawing script of the core, its PCell helper and picture, and the project's own rule measurement |
-| `benches/` | plain ngspice testbenches, the fixtures that drive the whole front end and the core, and the searches they share |
-| `gibrel/` | product code: trip points from decision records, and the trip table of `make run` |
+| `benches/` | plain ngspice testbenches, the fixtures that drive the whole front end and the core, the searches they share, the model bench's decks (`benches/model/`) and the logic's Icarus benches (`benches/logic/`) |
+| `gibrel/` | product code: trip points from decision records, the trip table of `make run`, the model and its bench |
 | `signoff/` | the configurations of the front end (gibrel) and of the drawn core, the locked limits and the pending list |
 | `crossings/` | the configuration of the crossing runs, outside CI |
-| `tools/`, `doc/tables/` | the gm/ID and delay sweep and the tables it writes |
-| `tests/` | unit tests, their input decks in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `doc/` | design review table, design notes, the attempts on missed rows and the crossing table |
+| `tools/` | the gm/ID sweep, the crossing table, the netlist converter and idle state of the logic, and the datasheet's table and plots |
+| `tests/` | unit tests, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `doc/` | datasheet, design review table, design notes, the attempts on missed rows, the crossing table, tables and plots |
