@@ -387,7 +387,9 @@ and DAC have no layout yet.
    the middle, and the SR latch is at the top.
 
 The logic is placed and routed in the kit's stock OpenROAD flow and timed at the slow and fast
-corners with a 5 % derate (rows seq_route, seq_setup and seq_hold).
+corners with a 5 % derate (rows seq_route, seq_setup and seq_hold). Its DRC runs the flow's KLayout
+deck without the deck's density rules, which bound the fill of a whole chip and are left to the
+chip's fill; every other rule of the deck is checked.
 
 .. figure:: logic_layout.png
    :width: 500px

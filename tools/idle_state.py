@@ -7,7 +7,7 @@ import tempfile
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from netlist_spice import NetlistError, parse_netlist, spice_name  # noqa: E402
+from netlist_spice import NetlistError, parse_netlist, spice_lines, spice_name  # noqa: E402
 
 FLOP = re.compile(r"^sg13g2_(s?df\w*)$")
 
@@ -39,14 +39,8 @@ def flop_outputs(module):
 
 def spice_q_nodes(text, source):
     """Q node (first pin) of every flip-flop instance of the SPICE subcircuit."""
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
     nodes, ports = {}, set()
-    for line in lines:
+    for line in spice_lines(text):
         words = line.split()
         if words and words[0].lower() == ".subckt":
             ports.update(words[2:])

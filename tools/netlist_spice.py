@@ -207,16 +207,21 @@ def parse_netlist(text, source):
     return modules
 
 
-def read_cell_ports(text, source):
-    """Pin order of every .subckt in the kit's SPICE."""
-    cells = {}
+def spice_lines(text):
+    """SPICE lines with their + continuations joined."""
     lines = []
     for raw in text.splitlines():
         if raw.startswith("+") and lines:
             lines[-1] += " " + raw[1:]
         else:
             lines.append(raw)
-    for line in lines:
+    return lines
+
+
+def read_cell_ports(text, source):
+    """Pin order of every .subckt in the kit's SPICE."""
+    cells = {}
+    for line in spice_lines(text):
         words = line.split()
         if words and words[0].lower() == ".subckt":
             if len(words) < 2:

@@ -71,8 +71,9 @@ whole chip, which a block this size can't meet alone, and the chip's fill does.
 ## Results
 
 The figures below are from the `signoff run` that `make test` made in the clean-clone CI run of
-session 5 (2026-12-25, commit f005a32, "Ready detector, test sequencer with clock gating, the model
-and the datasheet"). Every bench that holds the core simulates its layout as extracted by Magic
+session 5 (2026-12-25, commit a679fe9, "Detector ratio row catches the mistyped Rvi unit in the
+start-up bench"). The run before it, at commit f005a32 with the same circuits, printed the same
+figures. Every bench that holds the core simulates its layout as extracted by Magic
 (capacitance only); the divider, bias, V-to-I converter, detector and DAC are simulated from their
 schematics, and the logic either in Icarus through d_cosim or, in the power bench, as the kit's
 transistor-level cells. signoff's own table marks every row "on the schematic" because the other
@@ -103,6 +104,8 @@ project's rule counts (`signoff/pending`). The datasheet's table (`doc/datasheet
 | brownout_quiet, brownout_blind, brownout_flag (project's own) | no flag at 0.5x; none until ready, then high at 1.5x | met | tt | extracted core, logic in Icarus | met |
 | warm_reset_flag (project's own) | <= 534 ns | 524.6 ns | tt | extracted core, logic in Icarus | met |
 | ready_cover, ready_cover_restart (project's own) | <= 508 ns | 493.4 ns, 147.1 ns | ff_hot, tt | schematic | met |
+| detector_ratio, copy of Iref through 11 Ru against 1.1 VREF (project's own) | <= 0.5 % | 0.155 % | ff_hot | schematic | met |
+| power split (printed beside the row) | | vdd 165.3 uW, sense pins 56.8 uW | tt | extracted core | |
 | core: DRC in the kit's KLayout deck, LVS | 0, match | 0, 38 devices and 6 ports match | | layout | met |
 | core: lub_violations, wide_space_violations (project's own) | 0 | 0, 0 from `make rules` | | layout | open: signoff does not take the figures (`signoff/pending`) |
 
@@ -119,18 +122,26 @@ mistyped Rvi unit by the project's own detector_ratio row (it moves the model's 
 the 2-of-4 vote in the sequencer by seq_bench, and the swapped gate order of one quad row by the
 core's LVS.
 
-CPU time of the whole-circuit benches with the logic, as the elapsed time of each run in that CI
-run, each on one core with the other runs side by side:
+The whole `.ci/run` of that run took 25.0 min wall and 136 min of CPU on 8 cores; the longest runs
+are the read-out benches. Their time, and that of the other whole-circuit benches with the logic, is
+the elapsed time of each run in that CI run, each on one core with the other runs side by side; the
+ss_cold column of the benches that the rows judge at tt alone is the user time of `signoff sim
+signoff/gibrel.toml BENCH --corner ss_cold`, five runs side by side, in session 5:
 
-| bench | corner | time of one run |
-|---|---|---|
-| readout | tt, ss_cold, ff_hot | 864 s, 816 s, 892 s |
-| readout_late | tt | 819 s |
-| powerup | tt, ss_cold, ff_hot | 184 s, 194 s, 173 s |
-| brownout, brownout_high | tt | 366 s, 373 s |
-| warm_reset | tt | 257 s |
-| power (idle logic on transistors) | tt | 236 s |
-| model (two ngspice runs side by side) | tt | 189 s |
+| bench | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| readout | 829 s | 804 s | 882 s |
+| readout_late | 819 s | 771 s | |
+| powerup | 180 s | 202 s | 182 s |
+| brownout, brownout_high | 344 s, 342 s | 372 s, 364 s | |
+| warm_reset | 235 s | 224 s | |
+| power (idle logic on transistors) | 227 s | not measured: stopped after 20 min in its transient | |
+| model (two ngspice runs side by side) | 174 s | | |
+
+The power bench at ss_cold (1,900 transistors of idle logic with the front end) was still in its
+transient after 20 min of CPU and was stopped. The power row is judged at tt only, where the run
+takes under 4 min, so CI does not run it at ss_cold; why the slow corner runs so slowly has not been
+looked into.
 
 CPU time of the other benches at ss_cold, measured in session 4 as the user time of
 `signoff sim signoff/gibrel.toml BENCH --corner ss_cold -j 1` with the extracted core:
