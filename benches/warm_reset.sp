@@ -5,7 +5,7 @@ Gibrel warm reset with the reference steady, then a step over the code 15 thresh
 
 .control
 set num_threads=1
-* xspice would cut trtol to 1 and double the run time; the analog blocks are judged at 7 elsewhere
+* xspice would cut trtol to 1, which adds 40 % to the run time; the analog blocks are judged at 7 elsewhere
 set xtrtol=7
 save flag ready
 

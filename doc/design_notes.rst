@@ -151,7 +151,7 @@ Idle logic by nodesets did not hold
    synthesised netlist and writes .ic lines on Q and on the slave latch's inner nodes. The bench checks
    that ready stays high and the gated clock stays parked, and voids the run otherwise.
 
-Cosimulation twice as slow as the same circuit without it
+XSPICE devices cut trtol to 1
    With any XSPICE device in the circuit, ngspice cuts trtol from 7 to 1. 300 ns of the read-out bench
    took 159 s of CPU at tt, and 111 s with ``set xtrtol=7`` (read-out deck, tt, session 5). The benches
    with the logic in Icarus set xtrtol to 7, the value every other bench runs at.

@@ -122,8 +122,10 @@ mistyped Rvi unit by the project's own detector_ratio row (it moves the model's 
 the 2-of-4 vote in the sequencer by seq_bench, and the swapped gate order of one quad row by the
 core's LVS.
 
-The whole `.ci/run` of that run took 25.0 min wall and 136 min of CPU on 8 cores; the longest runs
-are the read-out benches. Their time, and that of the other whole-circuit benches with the logic, is
+The whole `.ci/run` of that run took 25.0 min wall and 136 min of CPU on 8 cores; the last
+clean-clone CI run of the session, at commit 995f1d0 ("Datasheet and README from the second
+clean-clone CI run of session 5"), exited 0 in 23.9 min wall and 130 min of CPU with the same
+verdicts. The longest runs are the read-out benches. Their time, and that of the other whole-circuit benches with the logic, is
 the elapsed time of each run in that CI run, each on one core with the other runs side by side; the
 ss_cold column of the benches that the rows judge at tt alone is the user time of `signoff sim
 signoff/gibrel.toml BENCH --corner ss_cold`, five runs side by side, in session 5:
