@@ -5,8 +5,6 @@ Gibrel brown-out with the shunt at half the code 15 threshold: vdd dips to 0.5 V
 
 .control
 set num_threads=1
-* xspice would cut trtol to 1, which adds 40 % to the run time; the analog blocks are judged at 7 elsewhere
-set xtrtol=7
 save flag ready
 let shunt_level = 0.5
 .include $ROOT/benches/harness/brownout.ctl

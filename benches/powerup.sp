@@ -5,8 +5,6 @@ Gibrel power-up from a supply ramp with every node at 0 V, code 15, 91 mV across
 
 .control
 set num_threads=1
-* xspice would cut trtol to 1, which adds 40 % to the run time; the analog blocks are judged at 7 elsewhere
-set xtrtol=7
 save flag ready refgood xdut.idet
 
 * supply and reference rise together over 1 us, the soc holds rst_n low until 1.2 us

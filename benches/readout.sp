@@ -5,8 +5,6 @@ Gibrel test-mode read-out with 52.5 mV across the shunt, the tester starting onc
 
 .control
 set num_threads=1
-* xspice would cut trtol to 1, which adds 40 % to the run time; the analog blocks are judged at 7 elsewhere
-set xtrtol=7
 save ready sdo done test dac_code3 dac_code2 dac_code1 dac_code0 flag_latch
 
 * 52.5 mV forced; the code pins ask for 35 mV, which test mode overrides

@@ -5,8 +5,6 @@ Gibrel warm reset with the reference steady, then a step over the code 15 thresh
 
 .control
 set num_threads=1
-* xspice would cut trtol to 1, which adds 40 % to the run time; the analog blocks are judged at 7 elsewhere
-set xtrtol=7
 save flag ready
 
 * rst_n low from the operating point until 10 ns; the shunt steps from 47.5 to 142.5 mV at 12 ns

@@ -153,8 +153,9 @@ Idle logic by nodesets did not hold
 
 XSPICE devices cut trtol to 1
    With any XSPICE device in the circuit, ngspice cuts trtol from 7 to 1. 300 ns of the read-out bench
-   took 159 s of CPU at tt, and 111 s with ``set xtrtol=7`` (read-out deck, tt, session 5). The benches
-   with the logic in Icarus set xtrtol to 7, the value every other bench runs at.
+   took 159 s of CPU at tt, and 111 s with ``set xtrtol=7`` (read-out deck, tt, session 5). The
+   configuration's spice init sets xtrtol to 7, so the benches with the logic in Icarus run at the
+   value every other bench runs at.
 
 Vectors of the cosimulated logic reversed
    d_cosim passes the nodes of each list to the Verilog vector from its top bit down, so a list written
@@ -178,6 +179,26 @@ Brown-out window took in the flag that rises with ready
    ended on ready's rise, so its last interval held the flag that rises with ready and the bench
    printed early_flag = 1. The samples of that run (tt) show flag low over the whole window. The
    window now ends 5 ns before ready rises.
+
+Second read-out case ran to the end of its window
+   The read-out bench with test raised before ready printed code 6 but ran the whole 4 us window, 1000
+   edges and 22.8 min of CPU at tt, because its stop at done was armed only after the transient had
+   ended. Each read-out bench now arms its own stop before the run that needs it, and the shared
+   control file only decodes sdo; the case takes 819 s in CI.
+
+CI over its 30 minutes
+   The first clean-clone CI run with the logic took 33.4 min. signoff starts the benches in the order
+   of the rows, so the second read-out case, the last of the project's own rows, started 9 min after
+   the first, and the planted Rvi fault reran the trip bench at three corners (about 4.5 min) after
+   every row had finished. The second read-out case and the power-up cases now lead the project's
+   rows, and the Rvi fault is caught by the detector_ratio row of the 16 s start-up bench, which sees
+   the ratio of Rvi to Ru directly. The next runs took 25.0 and 23.9 min.
+
+Planted DAC fault outside the trip search
+   The first circuit fault planned for the model, one of the four fixed DAC units left out, moves
+   every trip point by 5 mV, but the trip search looks only 4 mV either side of the threshold, so the
+   trip bench printed no figure and the run failed rather than missed its row. signoff does not count
+   that as a catch. The planted fault is a mistyped Rvi unit instead, which moves the model's DAC gain.
 
 Benches
 -------
