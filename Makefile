@@ -1,36 +1,52 @@
-PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all run test pytest signoff tables crossings layout rules cosim logic flow datasheet clean
+# the project's Python environment (build/venv) with the packages it imports; every target runs with it
+# first on PATH, so the benches' post commands (python3 -m gibrel...) find the same packages
+VENV = build/venv
+PYTHON = $(VENV)/bin/python
+PACKAGES = numpy scipy pytest gdstk matplotlib
+# written only once pip has installed every package, so an interrupted set-up is redone
+READY = $(VENV)/packages.txt
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all venv run test pytest signoff tables crossings layout rules cosim logic flow datasheet clean
 
 all: test
 
-# whole front end at typical: the trip point of every code, one run a code on all cores (CORES=n for fewer)
-run:
+$(READY):
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check $(PACKAGES)
+	$(VENV)/bin/pip freeze > $@
+
+venv: $(READY)
+
+# whole front end at typical: the trip point of every code, one run a code on all cores (CORES=n for fewer);
+# the core is simulated from its extracted layout, so the GDS is drawn first
+run: layout
 	$(PYTHON) -m gibrel.trip_table --run --corner tt $(if $(CORES),--cores $(CORES))
 
-test: pytest rules cosim logic signoff
+test: $(READY) pytest rules cosim logic signoff
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-pytest:
+pytest: $(READY)
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: $(READY)
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; exit $$status
 
 # gm/ID and delay tables of the kit's devices (generated, committed)
-tables:
+tables: $(READY)
 	$(PYTHON) tools/gmid.py
 
 # each block's shortest bench at the crossings of the ranges, outside CI (generated, committed)
-crossings:
+crossings: $(READY)
 	$(PYTHON) tools/crossings.py
 
 # the core's GDS (build/gds/core.gds) from its drawing script; the kit's PCells come through $$PYTHON_EXE
-layout:
+layout: $(READY)
 	$(PYTHON) layout/core.py
 
 # LU.b and the wide-metal spacing on the built GDS, by the project's own code; signoff does not take
@@ -56,7 +72,7 @@ cosim:
 
 # the logic synthesised on the kit's cells (build/logic/gibrel_logic.v), as a SPICE subcircuit (gibrel_logic.sp),
 # and the initial conditions of its idle state for the power bench (idle_state.sp)
-logic:
+logic: $(READY)
 	@test -n "$(PDK_ROOT)" || { echo "logic: PDK_ROOT is not set"; exit 1; }
 	mkdir -p build/logic
 	yosys -q -l build/logic/yosys.log -p "read_liberty -lib $(LIBERTY); read_slang $(LOGIC_RTL); \
@@ -76,7 +92,7 @@ flow:
 
 # the datasheet's table and plots from the last `signoff run` of the front end (generated, committed);
 # RUN names that run in the table and the plots
-datasheet:
+datasheet: $(READY)
 	$(PYTHON) tools/datasheet.py build/signoff/gibrel "$(RUN)"
 
 clean:

@@ -271,7 +271,8 @@ Characteristics
    :width: 600px
 
    Share of dies whose trip error lies within a limit at every code, untrimmed, from the model (run:
-   |model_run|).
+   |model_run|). With the comparator offset sigma measured at tt in that run (1.63 mV), 72.9 % of
+   dies lie within +-3 mV at every code.
 
 Normal operation
 ----------------
@@ -286,9 +287,9 @@ successive decisions differ with the probability shown in the trip probability p
 A step of the shunt voltage across the threshold is decided at the first rising edge after it and
 reaches flag after the comparator's delay. The worst case is a step that lands just after the
 comparator's aperture at one edge, which only the next edge decides (row flag_latency). A change of
-code moves INP with the time constant of the divided node, 30.6 ns (Ru in parallel with 2 Ru, 10
-kOhm, on the node capacitance and the compensation cmim, 3.06 pF), so a new threshold settles to
-within 1 % of the step about 150 ns (five time constants) after the code pins change.
+code moves INP with the time constant of the divided node, 27.2 ns (Ru in parallel with 2 Ru, 10
+kOhm, on the node capacitance and the compensation cmim, 2.72 pF), so a new threshold settles to
+within 1 % of the step about 140 ns (five time constants) after the code pins change.
 
 Test mode
 ---------
@@ -300,7 +301,7 @@ raised before ready (row test_readout_late). During a read-out, flag shows the d
 sequencer's code.
 
 Every code takes 46 clock edges. The first 42 edges wait for the DAC step to settle. They cover five
-time constants of the divided node (39 edges of 4 ns for 5 x 30.6 ns) and the three edges that FLAG
+time constants of the divided node (39 edges of 4 ns against 5 x 27.2 ns) and the three edges that FLAG
 needs to reach the sequencer (the deciding edge and the two flip-flops of its synchroniser). The
 sequencer then samples the latch output on 4 edges, and a code trips when at least 3 of the 4
 samples are high. The sequencer steps down one code until a code trips or code 0 has been measured,

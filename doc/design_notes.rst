@@ -24,6 +24,16 @@ Low-voltage cascode tight at ff_hot
    only about 0.09 V. A narrower sink (0.5/16 um) in strong inversion raises the gate line. Matching
    holds within 0.18 % with the cascode-bias current 20 % off either way.
 
+Compensation sized on the comparator's static capacitance
+   Ctop was twice a node of 1.02 pF that counted the comparator's input as 145 fF, the mean of its
+   static capacitance in reset and while evaluating. Against a slow ramp on one input with the clock
+   running, the charge a period gives 40 fF at tt, because the kick charge of each decision is
+   returned in the next reset. The node is 0.91 pF, so Ctop (2.01 pF) was 2.2 times it and a step
+   passed 69 % at once instead of 67 %. Ctop is now 1.82 pF (cmim 34.8 um a side), in the divider
+   and in the core fixture. The latency bench printed 5.18 ns at ss_cold on the extracted core
+   (run of 2026-12-26 on a commit of 2026-12-26 lost before it landed), against 5.13 ns with the former Ctop (clean-clone CI run
+   of 2026-12-25, commit a679fe9).
+
 Bias and V-to-I converter
 -------------------------
 
@@ -38,7 +48,7 @@ Start-up bench passed with the start-up device removed
    The bench now also starts a second run with the supply up and vbn held at 0 V by a bench switch
    until 100 ns, the zero-current state that the start-up device exists to leave, and prints the
    V-to-I feedback node against VREF and the bias current at the end of both runs. Run once on a
-   copy without xs3 (startup bench at tt, ss_cold and ff_hot, session 4, schematic), the bias left the
+   copy without xs3 (startup bench at tt, ss_cold and ff_hot, 2026-12-25, commit 157333d, schematic), the bias left the
    zero-current state by leakage alone in 3.6 us at tt and 1.5 us at ff_hot, but stayed there at
    ss_cold (2.7 nA of bias current, the feedback node 99.9 % off), so the device stays. With it, the
    restart takes 0.21 to 0.30 us.
@@ -74,6 +84,26 @@ Stage 2 dominated the offset
    8 um reset devices and a stronger latch brought tt and ss_cold to 1.0 to 1.6 mV. ff_hot stayed
    at 3.6 mV over six samples.
 
+Raised reset foot gave hysteresis on the extracted core
+   A comparator whose reset pair shares a 2.5 kOhm rppd foot (released earlier, while stage 1 still
+   had its gain at ff_hot) met the delay stretch row on its extracted layout, 0.714 ns at 1 mV at
+   ss_cold (a commit of 2026-12-26 lost before it landed). At ss_cold with a 1.3 V sense common mode, its outputs rose together
+   to about 0.55 V and stayed there for about 1 ns before they parted, so the decision came while
+   the quad was deep in triode and kicked the inputs according to the decision. The 10 kOhm divided
+   node keeps that kick for several periods, and the extracted core decided with about 0.15 mV of
+   hysteresis at its input, which the cm_shift search met as windows that disagreed ("no change of
+   decision") at ss_cold, ss_bcs and ss_hot_low. The schematic showed none, nor does the drawn
+   comparator with the grounded reset pair. Changing the foot from 0.75 to 3.5 kOhm or widening the
+   latch NMOS moved the trip point but left the hysteresis, so the foot was withdrawn and the
+   comparator of commit dfda905 kept ("Attempts on the delay stretch row").
+
+Offset estimate from Vth alone read low
+   An estimate of the offset from each device's Vth sensitivity and the kit's Pelgrom coefficient
+   matched one Monte Carlo run and was used to screen sizings, but it read 2.03 mV at ff_hot where
+   40 samples gave 2.59 mV. The kit's mismatch also varies W, L (2 nm, not scaled by area) and
+   mobility, and these weigh on the short stage 2 devices. Sizings are now compared by Monte Carlo
+   runs with mismatch switched off group by group (mm_ok=0).
+
 First-edge bisection read the offset low
    A bisection on the first edge after the operating point underestimated the ff_hot offset, because
    that edge does not start from the steady precharged state. Offset is judged with the comp_offset
@@ -101,7 +131,7 @@ Unequal load on fn and fp
    In the first drawing fn carried 9.05 fF and fp 8.29 fF, and fn coupled 0.47 fF to clkb against
    0.03 fF for fp, which is a systematic offset. fn and fp now share one split track in each quad row
    and change sides between the rows, with the clock tracks one pitch further out: fn 9.30 fF, fp
-   9.33 fF, and 0.10 against 0.02 fF to clkb (signoff extract of the core, session 4). outp still
+   9.33 fF, and 0.10 against 0.02 fF to clkb (signoff extract of the core, 2026-12-25, commit 3752502). outp still
    couples 0.47 fF to clki against 0.12 fF for outn.
 
 Whole front end
@@ -127,7 +157,7 @@ Power margin too small for the drawn core and the logic
    At 233.4 uW the power row left 16.6 uW, while the logic of the third step needs about 9 uW and the
    drawn core's wiring about 0.36 uW a switched femtofarad. The rail load was the largest single
    share (85 uW through two 30 kOhm dividers). The unit resistor is now 15 kOhm, with the DAC sinks
-   lengthened to keep their current density: 198.4 uW at tt (power bench, session 4, schematic). The
+   lengthened to keep their current density: 198.4 uW at tt (power bench, 2026-12-25, commit a94db78, schematic). The
    attempt is recorded in "Attempts on the power row".
 
 Ready and logic
@@ -137,7 +167,7 @@ Ready count set from the start-up bench
    The detector rises once the copy of Iref through 11 Ru passes VREF, while the reference still has
    up to 9 % to go. In the start-up bench the reference reached 1 % of its final value 274, 311 and
    493 ns after the detector at tt, ss_cold and ff_hot (supply ramp) and 147, 128 and 16 ns after it
-   (bias restarted from zero current; startup bench, schematic, session 5). At ff_hot the V-to-I loop
+   (bias restarted from zero current; startup bench, schematic, 2026-12-25, commit f005a32). At ff_hot the V-to-I loop
    still recovers from the end of the reference's ramp. The count of 32 edges used while the logic was
    written covered none of these cases, so it is 128 edges, which with the two edges of the detector's
    synchroniser give 520 ns. The rows ready_cover and ready_cover_restart hold the settling to 508 ns,
@@ -153,7 +183,7 @@ Idle logic by nodesets did not hold
 
 XSPICE devices cut trtol to 1
    With any XSPICE device in the circuit, ngspice cuts trtol from 7 to 1. 300 ns of the read-out bench
-   took 159 s of CPU at tt, and 111 s with ``set xtrtol=7`` (read-out deck, tt, session 5). The
+   took 159 s of CPU at tt, and 111 s with ``set xtrtol=7`` (read-out deck, tt, 2026-12-25, commit dfda905). The
    configuration's spice init sets xtrtol to 7, so the benches with the logic in Icarus run at the
    value every other bench runs at.
 
@@ -212,6 +242,20 @@ Vectors lost between analyses
    stale once the next analysis made a new plot current. Each probe now copies its measurement into
    a shell variable, destroys the plots and continues in the constant plot.
 
+Crossings configuration without the detector
+   The crossing runs' configuration listed the blocks of the macro from before the reference-good
+   detector was added, so every whole-circuit bench in it stopped on an unknown subcircuit and
+   `make crossings` exited 1. The detector is now in its list of cells. The crossings tool also
+   stopped on the first corner whose signoff sim exited 1, which it does for a missed row as well,
+   so a stretch row left no table. It now stops only when a run left no reports, and the table shows
+   each miss.
+
+Make run on a fresh clone found no GDS
+   `make run` simulates the extracted core, but it did not draw the layout, and on a fresh clone every
+   code stopped at the missing build/gds/core.gds; `make test` needed the Python packages that only
+   `.ci/run` installed. Both targets now build the Python environment (build/venv, redone when its
+   package list is missing) and their inputs first.
+
 Kickback at the offset bench's source
    The comparator's kickback through the 6.7 kOhm source makes the node difference 0.85 to 1.15
    times the source difference, and a coarse ramp lags by about 1.2 mV. The comp_offset record holds
@@ -225,7 +269,7 @@ Response bench read the operating point's flag at ss_cold
    With the extracted core, the response bench counted no code at ss_cold: flag starts high from the
    operating point, and the first decision (edge at 0.5 ns) reached flag only at about 2.3 ns, after
    the bench's low window had opened at 1.5 ns. The window now opens at 3 ns, before the second edge,
-   and all 16 codes pass at ss_cold and tt (response bench, session 4, extracted core). The row
+   and all 16 codes pass at ss_cold and tt (response bench, 2026-12-25, commit 803b473, extracted core). The row
    itself is judged at tt only.
 
 The planted DAC swap sat on the response bench's edge
@@ -236,5 +280,5 @@ The planted DAC swap sat on the response bench's edge
    systematic trip error decided whether it was seen. The bench was also too loose for its row: a
    code could trip at its neighbour's threshold and pass. The response bench now steps one step
    (5 mV) under and over each threshold, so every code must trip inside its own step; the planted
-   fault then fails at eight codes (the fault's response run at tt, schematic, session 3) and
+   fault then fails at eight codes (the fault's response run at tt, schematic, 2026-12-25, commit 9d35ddc) and
    the design still trips at all 16.

@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed against the specification before design work started, and the findings below
 were folded into the architecture. A second reading of the plan added the cases R1 to R4, a review of
-the changed plan added the findings 12 to 15, and a review of the first circuit added C1 to C4. Each
-row names the test or run that covers the case.
+the changed plan added the findings 12 to 15, and a review of the first circuit added C1 to C4. A review of the plan beyond the binding rows (the
+stretch rows and every block drawn) added the findings 16 to 25. Each row names the test or run
+that covers the case, or the step of the work that brings it.
 
 .. list-table::
    :header-rows: 1
@@ -169,3 +170,74 @@ row names the test or run that covers the case.
      - minor
      - It sweeps the 16 codes as separate runs on every core and prints each code as its run ends.
      - tests/test_trip_table.py, with a stand-in for signoff on PATH
+   * - 16
+     - The drawn V-to-I converter cannot have its loop opened: the cell closes fb to sense inside
+       itself, and vtoi_loop opens the loop on an inner subcircuit that a flat extraction does not
+       contain, so the phase margin would be judged on the schematic while it reads as extracted.
+     - serious
+     - The drawn leaf is the open-loop cell with fb and sense as ports, labelled on metal; the loop
+       is closed in the macro and in each bench that holds the converter.
+     - Brought by the drawing of the V-to-I converter: vtoi_loop on the extracted cell, the locked
+       row of its own configuration (pending row vtoi_layout)
+   * - 17
+     - A larger Ru slows the ready settling (ready_cover 493.4 ns at ff_hot against 508 ns), because
+       the op-amp's unity-gain frequency falls with Ru.
+     - serious
+     - When Ru grows by k, the op-amp's tail becomes a copy of k pass units. Ru was not changed in
+       the comparator step, because the power it frees (about 19 uW for 15 to 20 kOhm) does not buy
+       the offset stretch row ("Attempts on the offset stretch row", "Analysis of the limit").
+     - ready_cover and ready_cover_restart at every corner
+   * - 18
+     - A node time constant past about 36 ns lengthens the read-out benches and pushes CI over its
+       budget.
+     - serious
+     - The time constant stays under 36 ns: Ru is unchanged and the node's time constant is now
+       27.2 ns. A larger one would make the sequencer wait five time constants after code 15 and
+       three after each step.
+     - CI wall time of the clean-clone run in the README; readout rows at every corner
+   * - 19
+     - The model bench reads a DAC sink's gm/Id by its hierarchical name, which a flat extraction of
+       a drawn DAC does not have.
+     - serious
+     - gm/Id comes from a schematic unit included ahead of the netlist; every other DAC figure from
+       the extraction.
+     - Brought by the drawing of the DAC: model bench with the DAC drawn (row model_agreement)
+   * - 20
+     - The stretch item and the drawing of every block did not fit one work item.
+     - serious
+     - Four items: the comparator and core redraw; the divider and DAC; the V-to-I converter, bias
+       and detector; the new modes.
+     - each item's landing
+   * - 21
+     - A first draft of the block limits files left ff_hot without its sense common mode and with
+       typical capacitors.
+     - moderate
+     - The files repeat the specification's three corners in full.
+     - `signoff validate` on each of the seven limits files (all valid, 2026-12-25, a commit lost before it landed)
+   * - 22
+     - Ctop, sized for 145 fF of comparator input, stops matching a larger quad, and a step at
+       code 15 loses most of its first-edge overdrive.
+     - moderate
+     - Ctop stays twice the node's total capacitance whenever the comparator's input capacitance
+       changes. The comparator's input, measured against a slow ramp with the clock running (design
+       notes), made the node 0.91 pF, and Ctop is now 1.82 pF.
+     - latency row at every corner
+   * - 23
+     - Cutting the bias current gains about 1.4 uW and costs the pass device's headroom at ss_cold.
+     - moderate
+     - The bias is not a power lever.
+     - none needed
+   * - 24
+     - The core fixture gave each comparator input 10 kOhm and 0.49 pF, while the divided node has
+       about 0.77 pF to ground and 2.0 pF to the pin, so the kick in the stretch rows' benches was
+       about six times the real one.
+     - moderate
+     - Each input of the fixture now has 10 kOhm from its source, a 0.77 pF cmim to vss and a 2.0 pF
+       cmim from a pin node driven at 1.5 times the Thevenin voltage.
+     - comp_delay and comp_offset (a commit of 2026-12-25 lost before it landed)
+   * - 25
+     - The plan's V-to-I row counts 16 PMOS 8/4 um units; the netlist has 17, the op-amp's tail copy
+       included.
+     - moderate
+     - The tail copy joins the interdigitated row.
+     - Brought by the drawing of the V-to-I converter: its LVS (pending row vtoi_layout)

@@ -21,7 +21,7 @@ fi
 klayout -b -zz -rd in_gds="$results/6_final.gds" -rd report_file="$work/drc.lyrdb" \
   -rd densityRules=false -r "$FLOW_HOME/platforms/ihp-sg13g2/drc/sg13g2_minimal.lydrc" >"$work/drc.log" 2>&1
 
-# final timing, one corner a session, 5 % derate on the flow's parasitics
+# final timing, one corner an OpenSTA run, 5 % derate on the flow's parasitics
 for corner in slow_1p08V_125C fast_1p32V_m40C; do
   sta -no_init -no_splash <<EOF >"$work/timing_$corner.log" 2>&1
 read_liberty ${liberty}_$corner.lib

@@ -13,14 +13,14 @@ xpbottom1 pmid vss vss rppd w=2u l=115.806u
 xnbottom1 nmid vss vss rppd w=2u l=115.806u
 xdummy1 vss vss vss rppd w=2u l=115.806u
 
-* node capacitance, 1.02 pF assumed in all: cmim 770 fF, comparator input 145 fF (49 fF in reset,
-* 240 fF while evaluating), dac drains 55 fF, rppd 33 fF, wire 10 fF
+* node capacitance, 0.91 pF in all: cmim 770 fF, comparator input 40 fF (its charge a period against
+* a slow ramp on one input, clock running), dac drains 55 fF, rppd 33 fF, wire 10 fF
 xpnode inp vss cap_cmim w=22.6u l=22.6u
 xnnode inn vss cap_cmim w=22.6u l=22.6u
 
-* compensation, twice the node capacitance across each top unit
-xptopc sensep inp cap_cmim w=36.6u l=36.6u
-xntopc sensen inn cap_cmim w=36.6u l=36.6u
+* compensation, twice the node capacitance across each top unit (1.82 pF)
+xptopc sensep inp cap_cmim w=34.8u l=34.8u
+xntopc sensen inn cap_cmim w=34.8u l=34.8u
 
 * wire loads
 xwpmid pmid vss cparasitic c=2f

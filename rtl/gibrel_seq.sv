@@ -1,7 +1,7 @@
 `timescale 1ns / 10ps
 
 module gibrel_seq #(
-    // 39 edges settle the DAC step to five 30.6 ns time constants, 3 more cover the deciding edge and the flag synchroniser
+    // 39 edges (156 ns) cover five 27.2 ns time constants of the DAC step, 3 more the deciding edge and the flag synchroniser
     parameter int SETTLE_EDGES = 42
 ) (
     input  logic       clk,

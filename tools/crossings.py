@@ -18,7 +18,10 @@ def simulate(corner, benches):
     command = ["signoff", "sim", CONFIG, *benches, "--corner", corner, "-j", "1", "--out", str(out)]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     print(result.stdout, end="", flush=True)
-    if result.returncode != 0:
+    # signoff sim exits 1 when a row is missed too; the table then shows the miss, so only a run
+    # that left no reports stops the crossings
+    reported = all((out / "spec" / name).is_file() for name in ("values.csv", "table.md"))
+    if result.returncode != 0 and not reported:
         sys.exit(f"crossings: {' '.join(command)} exited {result.returncode}\n{result.stderr}")
     return out / "spec"
 
@@ -68,7 +71,8 @@ Crossings
 Each block's shortest bench was run once, outside CI, at corners of the project's own that cross
 the specification's ranges, by ``make crossings`` (the configuration crossings/crossings.toml,
 schematic netlists, with the core extracted from its layout). The status of each row is the one
-in signoff's table for that crossing. The figures below are from the run of {datetime.date.today()}.
+in signoff's table for that crossing. The figures below are from the run of {datetime.date.today()}
+on commit {commit()}.
 
 {described}
 
@@ -77,6 +81,15 @@ in signoff's table for that crossing. The figures below are from the run of {dat
     if missing:
         text += "\nRows with no figure: " + ", ".join(missing) + ".\n"
     OUTPUT.write_text(text)
+
+
+def commit():
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                           capture_output=True, text=True)
+    if head.returncode != 0:
+        return "(no git commit found)"
+    return head.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
 
 
 def describe(corner):

@@ -76,6 +76,7 @@ def probability_plot(parameters, code, run, path):
 
 
 def yield_plot(parameters, sigmas, source, run, path):
+    """Plots the share of dies within each limit and returns the share within +-3 mV."""
     errors = model.die_errors(parameters, sigmas, DIES)
     limits = np.linspace(0, 8e-3, 161)
     shares = model.yield_within(errors, limits)
@@ -92,6 +93,7 @@ def yield_plot(parameters, sigmas, source, run, path):
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
+    return model.yield_within(errors, 3e-3)[0]
 
 
 def main(argv=None):
@@ -119,8 +121,9 @@ def main(argv=None):
     run = f"run {args.values.parent.parent}, {args.corner}"
     args.out.mkdir(parents=True, exist_ok=True)
     probability_plot(parameters, args.code, run, args.out / "trip_probability.png")
-    yield_plot(parameters, sigmas, source, run, args.out / "trip_yield.png")
+    share = yield_plot(parameters, sigmas, source, run, args.out / "trip_yield.png")
     print(f"wrote {args.out / 'trip_probability.png'} and {args.out / 'trip_yield.png'}")
+    print(f"dies within +-3 mV at every code, untrimmed: {100 * share:.1f} % (offset sigma {offset:.2f} mV, {source})")
     return 0
 
 

@@ -5,7 +5,7 @@ module seq_bench;
     localparam realtime PERIOD = 4.0;
     localparam realtime STROBE_LEAD = 0.5;
     localparam realtime LATCH_DELAY = 1.0;
-    localparam real LAG_NS = 30.6;
+    localparam real LAG_NS = 27.2;
     localparam int TIMEOUT_EDGES = 3000;
 
     logic clk = 1'b0;
@@ -49,7 +49,7 @@ module seq_bench;
     end
 
     // front end model
-    // the threshold that the comparator sees follows dac_code with the divided node's 30.6 ns lag
+    // the threshold that the comparator sees follows dac_code with the divided node's 27.2 ns lag
     real shunt_mv = 0.0;
     real offset_mv = 0.0;
     real seen_mv = 45.0;

@@ -26,7 +26,7 @@ Changed in the comparator only:
 - stage 2 tail 16 um to 8 um; latch PMOS 8 um to 6 um, latch NMOS 2 um to 0.5 um, reset devices
   8 um to 5 um.
 
-Figures, `signoff sim signoff/gibrel.toml BENCH --corner C` runs of session 3, schematic:
+Figures, `signoff sim signoff/gibrel.toml BENCH --corner C` runs of 2026-12-25 for commit 3b5c208, schematic:
 
 ========================  ===========  ==========================  ========
 row                       corner       figure                      limit
@@ -66,7 +66,7 @@ Changed:
 - the core's test fixture drives each comparator input through the divider's new Thevenin
   resistance, 10 kOhm.
 
-Figures, `signoff sim signoff/gibrel.toml BENCH --corner C` runs of session 4, schematic:
+Figures, `signoff sim signoff/gibrel.toml BENCH --corner C` runs of 2026-12-25 for commit a94db78, schematic:
 
 ========================  ===========  ==========================  ========
 row                       corner       figure                      limit

@@ -71,64 +71,77 @@ whole chip, which a block this size can't meet alone, and the chip's fill does.
 ## Results
 
 The figures below are from the `signoff run` that `make test` made in the clean-clone CI run of
-session 5 (2026-12-25, commit a679fe9, "Detector ratio row catches the mistyped Rvi unit in the
-start-up bench"). The run before it, at commit f005a32 with the same circuits, printed the same
-figures. Every bench that holds the core simulates its layout as extracted by Magic
-(capacitance only); the divider, bias, V-to-I converter, detector and DAC are simulated from their
-schematics, and the logic either in Icarus through d_cosim or, in the power bench, as the kit's
-transistor-level cells. signoff's own table marks every row "on the schematic" because the other
-blocks are, while its netlist of the core is the extracted one. The front end's configuration ended
-SIGNOFF PASS; the core's ends SIGNOFF OPEN because signoff does not take the figures of the
-project's rule counts (`signoff/pending`). The datasheet's table (`doc/datasheet_rows.rst`, made by
+2026-12-26 at commit 0c139bd ("Pending rows and attempts: both stretch rows missed after four
+attempts, with the analysis of each limit"). Every bench that holds the core simulates its layout
+as extracted by Magic (capacitance only); the divider, bias, V-to-I converter, detector and DAC are
+simulated from their schematics, and the logic either in Icarus through d_cosim or, in the power
+bench, as the kit's transistor-level cells. signoff's own table marks every row "on the schematic"
+because the other blocks are, while its netlist of the core is the extracted one. Both
+configurations ended SIGNOFF PASS: the front end's with its planted faults caught, and the core's
+with DRC, LVS, extraction and comp_delay at every corner. The rule counts LU.b and wide-metal
+spacing are not signoff's: `make rules` measures them on the core's GDS and fails on any count above
+zero, and printed 0 and 0 in the same run. The datasheet's table (`doc/datasheet_rows.rst`, made by
 `tools/datasheet.py` from that run) lists every row.
 
 | row | limit | figure | worst corner | source | status |
 |---|---|---|---|---|---|
-| comp_delay, 2 mV beyond the core's own trip point, slower polarity | <= 1.5 ns | 1.060 ns (0.673 to 1.060) | ss_cold | extracted core | met |
-| offset_sigma, 40 samples a corner | <= 3 mV | 2.26 mV (tt 1.63, ss_cold 1.53) | ff_hot | extracted core | met |
+| comp_delay, 2 mV beyond the core's own trip point, slower polarity | <= 1.5 ns | 1.053 ns (0.677 to 1.053) | ss_cold | extracted core | met |
+| offset_sigma, 40 samples a corner | <= 3 mV | 2.03 mV (tt 1.63, ss_cold 1.61) | ff_hot | extracted core | met |
 | trip_error, every code | within +-3 mV | -0.5 to -0.3 mV | ff_hot | extracted core | met |
 | cm_shift, codes 0 and 15, 0.9 to 1.3 V | <= 2 mV | 0.3 mV | tt | extracted core | met |
 | test_readout, 52.5 mV in test mode | code 5 to 7 | 6 at every corner | | extracted core, logic in Icarus | met |
 | power, vdd and both sense pins, idle logic on transistors | <= 250 uW | 222.1 uW | tt | extracted core | met |
-| model_agreement, 16 codes | <= 1 mV | 0.135 mV | tt | model against extracted core | met |
+| model_agreement, 16 codes | <= 1 mV | 0.075 mV | tt | model against extracted core | met |
 | trips_all_codes | 16 | 16 | tt | extracted core | met |
-| flag_latency, worst step time bisected to 10 ps | <= 6 ns | 5.13 ns (4.58 to 5.13) | ss_cold | extracted core | met |
+| flag_latency, worst step time bisected to 10 ps | <= 6 ns | 5.18 ns (4.59 to 5.18) | ss_cold | extracted core | met |
 | vtoi_phase_margin | >= 45 deg | 65.9 deg | ff_hot | schematic | met |
 | startup, reference current to 1 % | <= 10 us | 2.34 us | ss_cold | schematic | met |
 | seq_bench, seq_reset | 0 | 0 failures, 0 unknown outputs | | Icarus | met |
 | seq_route, seq_setup, seq_hold, 5 % derate | 0, >= 0, >= 0 | 0 violations, 1.096 ns, 0.118 ns | slow and fast | OpenROAD flow | met |
-| offset_sigma_stretch | <= 1.5 mV | 2.26 mV | ff_hot | extracted core | missed (stretch goal) |
-| comp_delay_stretch, 1 mV overdrive | <= 0.8 ns | 1.105 ns (0.704 to 1.105) | ss_cold | extracted core | missed (stretch goal) |
+| offset_sigma_stretch | <= 1.5 mV | 2.03 mV (tt 1.63, ss_cold 1.61) | ff_hot | extracted core | missed (stretch goal) |
+| comp_delay_stretch, 1 mV overdrive | <= 0.8 ns | 1.095 ns (0.709 to 1.095) | ss_cold | extracted core | missed (stretch goal) |
 | test_readout_late, test raised before ready (project's own) | code 5 to 7 | 6 | tt | extracted core, logic in Icarus | met |
 | powerup_quiet, 91 mV at code 15 from a supply ramp (project's own) | no flag | no flag at any corner | | extracted core, logic in Icarus | met |
 | brownout_quiet, brownout_blind, brownout_flag (project's own) | no flag at 0.5x; none until ready, then high at 1.5x | met | tt | extracted core, logic in Icarus | met |
 | warm_reset_flag (project's own) | <= 534 ns | 524.6 ns | tt | extracted core, logic in Icarus | met |
-| ready_cover, ready_cover_restart (project's own) | <= 508 ns | 493.4 ns, 147.1 ns | ff_hot, tt | schematic | met |
+| ready_cover, ready_cover_restart (project's own) | <= 508 ns | 493.3 ns, 147.1 ns | ff_hot, tt | schematic | met |
 | detector_ratio, copy of Iref through 11 Ru against 1.1 VREF (project's own) | <= 0.5 % | 0.155 % | ff_hot | schematic | met |
 | power split (printed beside the row) | | vdd 165.3 uW, sense pins 56.8 uW | tt | extracted core | |
-| core: DRC in the kit's KLayout deck, LVS | 0, match | 0, 38 devices and 6 ports match | | layout | met |
-| core: lub_violations, wide_space_violations (project's own) | 0 | 0, 0 from `make rules` | | layout | open: signoff does not take the figures (`signoff/pending`) |
+| core: DRC in the kit's KLayout deck, LVS | 0, match | 0, match | | layout | met |
+| core: lub_violations, wide_space_violations (project's own, `make rules`) | 0 | 0, 0 | | layout | met |
+
+Both stretch rows stay on the pending list after four recorded attempts each, with the analysis of
+their limits (`doc/attempts/`). A comparator whose reset pair stood on a raised rppd foot met the
+delay stretch row on its extracted layout (0.714 ns at 1 mV at ss_cold, 0.796 ns at ss_hot_low,
+a commit of 2026-12-26 lost before it landed), but it decided with about 0.15 mV of hysteresis at ss_cold and 1.3 V common mode
+and was withdrawn. The offset stretch row needs about 50 uW more in the comparator, against the
+15 uW that the power row leaves. `make crossings` gives each block's shortest bench at seven
+crossings of the ranges (`doc/crossings.rst`, run of 2026-12-26 on a commit of 2026-12-26 lost before it landed): the 1 mV delay
+is slowest at ss_hot_low, 1.23 ns.
 
 The model (`gibrel/model.py`) puts each code's trip point at (4 + code) x VREF / 100 plus the
 comparator's offset and its common-mode slope, the DAC's gain and unit errors, the divider's
 mismatch times the common mode, and noise. Its parameters come from block runs that the model bench
 makes at the run's corner. The noise is an estimate from .noise (ngspice has no periodic noise
 analysis): 281 uV rms at the shunt at code 15 at tt. The model's trip probability against the shunt
-voltage and its trip-error yield across dies (untrimmed, 73.5 % of dies within +-3 mV at every code,
-dominated by the comparator's offset) are plotted in the datasheet.
+voltage and its trip-error yield across dies are plotted in the datasheet. Untrimmed, 72.9 % of dies
+lie within +-3 mV at every code, with the comparator offset sigma that comp_offset measured at tt in
+the same run (1.63 mV, times 3/2 at the shunt), which dominates the figure.
 
 Four planted faults were caught in the same run: the DAC weight swap by trips_all_codes, one
-mistyped Rvi unit by the project's own detector_ratio row (it moves the model's DAC gain to -3.2 %),
+mistyped Rvi unit by the project's own detector_ratio row (3.3 % against 0.5 % at ss_cold),
 the 2-of-4 vote in the sequencer by seq_bench, and the swapped gate order of one quad row by the
 core's LVS.
 
-The whole `.ci/run` of that run took 25.0 min wall and 136 min of CPU on 8 cores; the last
-clean-clone CI run of the session, at commit 995f1d0 ("Datasheet and README from the second
-clean-clone CI run of session 5"), exited 0 in 23.9 min wall and 130 min of CPU with the same
-verdicts. The longest runs are the read-out benches. Their time, and that of the other whole-circuit benches with the logic, is
-the elapsed time of each run in that CI run, each on one core with the other runs side by side; the
-ss_cold column of the benches that the rows judge at tt alone is the user time of `signoff sim
-signoff/gibrel.toml BENCH --corner ss_cold`, five runs side by side, in session 5:
+The whole `.ci/run` of that run exited 0 in 24.3 min wall on 8 cores, and `make run` on a fresh
+clone of commit 767c822 with an empty HOME set itself up and printed the 16 trip points (-0.4 to
+-0.2 mV of error) in 78 s. The longest runs are the
+read-out benches. Their time, and that of the other whole-circuit benches with the logic, is the
+elapsed time of each run in the clean-clone CI run of 2026-12-25 at commit a679fe9, each on one core
+with the other runs side by side; the ss_cold column of the benches that the rows judge at tt alone
+is the user time of `signoff sim signoff/gibrel.toml BENCH --corner ss_cold`, five runs side by
+side, on 2026-12-25 at commit 995f1d0. The circuits of these runs are those of
+the present commit, except the compensation cmim (1.82 pF, formerly 2.01 pF).
 
 | bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -145,7 +158,7 @@ transient after 20 min of CPU and was stopped. The power row is judged at tt onl
 takes under 4 min, so CI does not run it at ss_cold; why the slow corner runs so slowly has not been
 looked into.
 
-CPU time of the other benches at ss_cold, measured in session 4 as the user time of
+CPU time of the other benches at ss_cold, measured on 2026-12-25 at commit 4c03baa as the user time of
 `signoff sim signoff/gibrel.toml BENCH --corner ss_cold -j 1` with the extracted core:
 
 | bench | CPU at ss_cold | budget at one corner |
@@ -162,18 +175,28 @@ CPU time of the other benches at ss_cold, measured in session 4 as the user time
 
 ## Use
 
-`make run` simulates the whole front end at the typical corner, one run a code on every core
-(`CORES=n` for fewer), and prints the trip point of each code as its run ends. `make layout` draws
-the core into `build/gds/core.gds`, and `make rules` measures LU.b and the wide-metal spacing on it.
+```
+make run
+make test
+```
+
+On a fresh clone, each does its own set-up first: the Python environment in `build/venv` with the
+packages the project imports (numpy, scipy, pytest, gdstk, matplotlib), the core's GDS, and for
+`make test` the logic's Icarus build and its synthesised netlist. `make run` then simulates the whole
+front end at the typical corner, one run a code on every core (`CORES=n` for fewer), and prints the
+trip point of each code as its run ends. `make test` runs the unit tests, `make rules`, `make cosim`,
+`make logic` and `signoff run` on every configuration in `signoff/`, then prints `signoff/pending`.
+
+`make layout` draws the core into `build/gds/core.gds`. `make rules` measures LU.b and the
+wide-metal spacing on it with the project's own code (`layout/rules.py`) and fails on any count above
+zero; these counts are gated there and not in signoff, whose command benches must read a netlist.
 `make cosim` compiles the logic for ngspice's d_cosim, `make logic` synthesises it on the kit's cells
 and writes its SPICE netlist with the initial conditions of its idle state, and `make flow` takes it
-through the stock OpenROAD flow. `make test` runs the unit tests, `make rules`, `make cosim`,
-`make logic` and `signoff run` on every configuration in `signoff/`, then prints `signoff/pending`.
-`make datasheet RUN="name"` rewrites the datasheet's table and plots from the last `signoff run`.
-`make crossings` runs each block's shortest bench at the crossings of the ranges, outside CI, and
-writes `doc/crossings.rst`. `make tables` rewrites the gm/ID and delay tables in `doc/tables` from the
-kit's models. CI runs `.ci/run`, which installs the Python packages in a fresh virtual environment
-and calls `make test`.
+through the stock OpenROAD flow. `make datasheet RUN="name"` rewrites the datasheet's table and
+plots from the last `signoff run`. `make crossings` runs each block's shortest bench at the
+crossings of the ranges, outside CI, and writes `doc/crossings.rst`. `make tables` rewrites the
+gm/ID and delay tables in `doc/tables` from the kit's models. CI runs `.ci/run`, which installs the
+system packages it needs and calls `make test`.
 
 The project needs `signoff`, the sign-off command of this machine, together with ngspice 45 (with
 d_cosim and Icarus's libvvp), Icarus Verilog, Yosys with read_slang, the OpenROAD flow under
