@@ -125,5 +125,5 @@ on a plateau at low supply and high common mode, and the late decision's kick on
 node gave hysteresis. What is left is more current in both stages, and the power row has about 15 uW to give
 ("Attempts on the offset stretch row", "Analysis of the limit"). The row stays on the pending list
 with the figure of the drawn comparator of commit dfda905, 1.095 ns at ss_cold (0.743 at tt, 0.709
-at ff_hot) on the extracted core in the clean-clone CI run of 2026-12-26 at commit 0c139bd, and
+at ff_hot) on the extracted core in the clean-clone CI run of 2026-12-26 at commit da1d500, and
 1.23 ns at ss_hot_low in the crossings run of 2026-12-26 on a commit of 2026-12-26 lost before it landed.

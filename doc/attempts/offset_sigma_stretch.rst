@@ -125,5 +125,5 @@ the node time constant past 36 ns (review finding 18).
 
 The row stays on the pending list with the figure of the drawn comparator of commit dfda905, 2.03 mV
 at ff_hot (tt 1.63, ss_cold 1.61) on the extracted core in the clean-clone CI run of 2026-12-26 at
-commit 0c139bd. The lowest figure seen, 2.19 mV at ff_hot on the schematic with the longer reset pair
+commit da1d500. The lowest figure seen, 2.19 mV at ff_hot on the schematic with the longer reset pair
 of attempt 4, cost the delay rows their margin.

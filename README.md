@@ -71,8 +71,9 @@ whole chip, which a block this size can't meet alone, and the chip's fill does.
 ## Results
 
 The figures below are from the `signoff run` that `make test` made in the clean-clone CI run of
-2026-12-26 at commit 0c139bd ("Pending rows and attempts: both stretch rows missed after four
-attempts, with the analysis of each limit"). Every bench that holds the core simulates its layout
+2026-12-26 at commit da1d500 (the comparator step). The commits of 2026-12-25 and 2026-12-26 after
+dfda905 were lost before they landed; their work was recommitted as da1d500, and a figure that
+names one of them says so. Every bench that holds the core simulates its layout
 as extracted by Magic (capacitance only); the divider, bias, V-to-I converter, detector and DAC are
 simulated from their schematics, and the logic either in Icarus through d_cosim or, in the power
 bench, as the kit's transistor-level cells. signoff's own table marks every row "on the schematic"
@@ -133,9 +134,9 @@ mistyped Rvi unit by the project's own detector_ratio row (3.3 % against 0.5 % a
 the 2-of-4 vote in the sequencer by seq_bench, and the swapped gate order of one quad row by the
 core's LVS.
 
-The whole `.ci/run` of that run exited 0 in 24.3 min wall on 8 cores, and `make run` on a fresh
-clone of commit 767c822 with an empty HOME set itself up and printed the 16 trip points (-0.4 to
--0.2 mV of error) in 78 s. The longest runs are the
+The whole `.ci/run` of that run exited 0 in 27.3 min wall on 8 cores, which other work shared, and
+`make run` on a fresh clone of commit da1d500 with an empty HOME set itself up and printed the 16 trip
+points (-0.4 to -0.2 mV of error) in 129 s, its Python environment included. The longest runs are the
 read-out benches. Their time, and that of the other whole-circuit benches with the logic, is the
 elapsed time of each run in the clean-clone CI run of 2026-12-25 at commit a679fe9, each on one core
 with the other runs side by side; the ss_cold column of the benches that the rows judge at tt alone
