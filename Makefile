@@ -9,7 +9,7 @@ PACKAGES = numpy scipy pytest gdstk matplotlib
 READY = $(VENV)/packages.txt
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv run test pytest signoff tables crossings layout rules cosim logic flow datasheet clean
+.PHONY: all venv run test pytest signoff tables crossings layout pictures rules cosim logic flow datasheet clean
 
 all: test
 
@@ -32,10 +32,12 @@ test: $(READY) pytest rules cosim logic signoff
 pytest: $(READY)
 	$(PYTHON) -m pytest -q tests
 
+# every configuration side by side, each printed whole once all have ended
 signoff: $(READY)
-	@status=0; for config in $(CONFIGS); do \
-	  signoff run $$config || status=1; \
-	done; exit $$status
+	@mkdir -p build/logs; pids=""; for config in $(CONFIGS); do \
+	  signoff run $$config > build/logs/signoff_$$(basename $$config .toml).txt 2>&1 & pids="$$pids $$!"; \
+	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/logs/signoff_$$(basename $$config .toml).txt; done; exit $$status
 
 # gm/ID and delay tables of the kit's devices (generated, committed)
 tables: $(READY)
@@ -45,15 +47,25 @@ tables: $(READY)
 crossings: $(READY)
 	$(PYTHON) tools/crossings.py
 
-# the core's GDS (build/gds/core.gds) from its drawing script; the kit's PCells come through $$PYTHON_EXE
+# every drawn block's GDS (build/gds/BLOCK.gds) from its drawing script; the kit's PCells come through
+# $$PYTHON_EXE
+DRAWN = core divider dac
 layout: $(READY)
-	$(PYTHON) layout/core.py
+	@for block in $(DRAWN); do $(PYTHON) layout/$$block.py || exit 1; done
 
-# LU.b and the wide-metal spacing on the built GDS, by the project's own code; signoff does not take
+# the committed pictures of the drawn blocks (doc/BLOCK_layout.png)
+pictures: layout
+	@for block in $(DRAWN); do $(PYTHON) layout/picture.py $$block || exit 1; done
+
+# LU.b and the wide-metal spacing on every built GDS, by the project's own code; signoff does not take
 # the figures of a command bench that reads no netlist, so this target fails on any count above zero
 rules: layout
-	$(PYTHON) layout/rules.py build/gds/core.gds core | tee build/gds/rules.txt
-	@awk -F' = ' '/_violations = / { count++; if ($$2 != 0) bad = 1 } END { exit count != 2 || bad }' build/gds/rules.txt
+	@rm -f build/gds/rules.txt
+	@for block in $(DRAWN); do \
+	  $(PYTHON) layout/rules.py build/gds/$$block.gds $$block | sed "s/^/$$block: /" | tee -a build/gds/rules.txt; \
+	done
+	@awk -F' = ' '/_violations = / { count++; if ($$2 != 0) bad = 1 } \
+	  END { exit count != 2 * $(words $(DRAWN)) || bad }' build/gds/rules.txt
 
 # the logic: RTL, the kit's cell models and typical Liberty, and the pin order of the gibrel_logic subcircuit
 STDCELL = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell

@@ -224,18 +224,22 @@ Results
 -------
 
 The table is generated from signoff's reports of the run that it names. Each row gives its source.
-Extracted core means that the bench simulated the comparator and SR latch as extracted from their
-layout by Magic (capacitance only), with the divider, bias, V-to-I converter, detector and DAC from
-their schematics and estimated wire loads. Schematic means that the bench holds no drawn cell.
-Model rows come from the Python model, whose parameters are taken from block simulations at the
-same corner. The logic rows come from Icarus and from the kit's stock OpenROAD flow. Every offset is
-untrimmed.
+Extracted means that the bench simulated the named drawn blocks as extracted from their layouts by
+Magic (capacitance only): the core (comparator and SR latch), the divider and the DAC. The bias,
+V-to-I converter and detector are simulated from their schematics, with estimated wire loads between
+the blocks. Schematic means that the bench holds no drawn block. Model rows come from the Python
+model, whose parameters are taken from block simulations at the same corner. The logic rows come
+from Icarus and from the kit's stock OpenROAD flow. Every offset is untrimmed.
 
-Noise figures and the trip probability are estimates from .noise. ngspice has no periodic noise
-analysis and its devices are silent in transient. The model therefore combines the noise of the
-divided nodes from .noise, integrated up to the bandwidth of the comparator's integration window,
-with the thermal noise of the input pair, computed from its transconductance integrated over one
-decision.
+Noise figures and the trip probability are estimates. ngspice has no periodic noise analysis and its
+devices are silent in transient. The model therefore combines the noise of the divided nodes from
+.noise, integrated up to the bandwidth of the comparator's integration window, with three terms of
+the comparator taken from its transient at the trip point: the thermal noise of the input pair over
+its integrated transconductance, the kT/C that the precharge leaves on fn and fp (with their
+capacitance from the charge that the pair draws over the window), divided by the integration gain,
+and the second stage's own pair noise over the same gain. At tt they are 114, 256, 72 and 66 uV rms
+at the shunt, 297 uV in all at code 15 (model bench, 2026-12-26, working tree of commit d986fb3 with
+the divider and DAC extracted).
 
 .. include:: datasheet_rows.rst
 
@@ -373,19 +377,57 @@ transistor-level cells.
 Layout
 ------
 
-The core (the comparator and the SR latch) is drawn by a script from the kit's device PCells and
-measures 20.6 x 22.8 um. The input quad sits in common centroid between dummy gates, the latch and
-reset pairs are mirrored about one axis, and fn and fp share one split track in each quad row and
-change sides between the rows. Substrate ties lie within 20 um of every N+ area outside a well. The
-core must be free of DRC errors in the kit's KLayout deck and match its schematic in LVS, and every
-bench that holds it simulates its extracted netlist. The divider, bias, V-to-I converter, detector
-and DAC have no layout yet.
+Three analog blocks are drawn, each by a short script from the kit's device PCells on one module of
+drawing helpers (``layout/``). Each must be free of DRC errors in the kit's KLayout deck and match its
+schematic in LVS in its own configuration, and every bench that holds it simulates its netlist as
+extracted by Magic (capacitance only). Substrate ties lie within 20 um of every N+ area outside a
+well, and every port is labelled on metal in the block's top cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 18 68
+
+   * - Block
+     - Size
+     - Matching
+   * - core
+     - 20.6 x 22.8 um
+     - The input quad sits in common centroid between dummy gates, the latch and reset pairs are
+       mirrored about one axis, and fn and fp share one split track in each quad row and change
+       sides between the rows.
+   * - divider
+     - 107.2 x 124.3 um
+     - The eight rppd units lie in one row in the order dummy, INP bottom, INN bottom, INP top, INN
+       top, INP bottom, INN bottom, dummy, so each divider's top unit is centred on its two bottom
+       units. The node and compensation cmims of INP and INN are mirror images about the row's
+       centre line and load both divided nodes alike (22.0 and 22.8 fF of wiring to vss).
+   * - DAC
+     - 152.6 x 58.0 um
+     - The 29 sinks of the reference, fixed and steered units lie in one 3 x 11 array, each weight
+       point-symmetric about the centre unit (bit 0), inside a ring of dummy sinks. The cascodes
+       lie in two matching rows, INP's above the array and INN's dummy row below it as its mirror
+       image, so both nodes carry 23.6 fF of wiring. The switch drivers sit left of the array.
+
+The analog blocks drawn so far take 0.0226 mm2 (core 470 um2, divider 13,300 um2, DAC 8,840 um2),
+without the bias, V-to-I converter and detector, which are not drawn yet.
 
 .. figure:: core_layout.png
    :width: 500px
 
    Layout of the core. The input quad is at the bottom, the clock driver and the second stage are in
    the middle, and the SR latch is at the top.
+
+.. figure:: divider_layout.png
+   :width: 500px
+
+   Layout of the divider. The rppd row is in the middle, INP's cmims on the left and INN's on the
+   right, the compensation cmims below the node cmims.
+
+.. figure:: dac_layout.png
+   :width: 500px
+
+   Layout of the DAC. The sink array is in the middle, INP's cascodes and switches above it, INN's
+   dummy row below it, and the switch drivers on the left.
 
 The logic is placed and routed in the kit's stock OpenROAD flow and timed at the slow and fast
 corners with a 5 % derate (rows seq_route, seq_setup and seq_hold). Its DRC runs the flow's KLayout

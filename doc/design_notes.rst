@@ -134,6 +134,54 @@ Unequal load on fn and fp
    9.33 fF, and 0.10 against 0.02 fF to clkb (signoff extract of the core, 2026-12-25, commit 3752502). outp still
    couples 0.47 fF to clki against 0.12 fF for outn.
 
+Divider and DAC layout
+----------------------
+
+Unit length off the drawing grid
+   The schematic's unit resistor was 2/115.806 um, which is off the 5 nm grid, and the PCell drew it
+   as given, so the kit's deck reported off-grid shapes on every layer of each unit. Every Ru of the
+   divider, the V-to-I converter and the detector is now 2/115.805 um (0.001 % shorter), in the
+   schematics and the drawing alike.
+
+Lone via pads under minimum metal area
+   The divider's via stacks from the resistor heads to Metal3 and Metal4 had 0.29 um pads only and
+   failed M2.d, M3.d and M4.d. Each via pair now shares one bar on both of its levels.
+
+Divided nodes loaded unequally
+   With the first tracks, inn had about 1.1 fF more to vss than inp, and a common-mode step of both
+   pins from 0.9 to 1.3 V moved inp and inn apart by about 78 uV at tt after extraction. inp's track
+   now runs on to the fifth unit and both Metal3 columns start at the same height, which leaves
+   0.7 fF between them and 23.6 uV (row divider_match, signoff/divider.toml, 2026-12-26, extracted
+   layout).
+
+DAC array loaded INP with its supply bus
+   The first floor plan of the DAC, a 7 x 5 core of units, was 243 x 46 um and put 50 fF of wiring
+   on inp, 34 fF of it to a vdd bus 0.26 um away. The vdd bus now keeps 1 um from the inp bus and
+   the core of units is 3 x 11, which leaves 23.6 fF on inp and on inn alike (extracted layout).
+
+End dummies of the cascode rows floated
+   The dummy cascodes at the ends of each row lay beyond the outer substrate rails, so their gates
+   on vss were open and LVS failed. The outer rails now run under them.
+
+Switch gate bus above the antenna ratio
+   On Metal2, the on0 bus would have reached its single switch gate with no drain on the way, at
+   about 660:1 against the 200:1 of the kit's antenna rule. The gate buses now run on Metal4 and
+   meet the drivers' drains there. signoff runs no antenna rules, and the kit's antenna deck passes
+   both drawings, because it takes the diode from the finished net.
+
+Implant notch and narrow metal beside the DAC drivers
+   The drivers' substrate tie sat 0.3 um from an array rail and left a pSD notch (pSD.b), a via pad
+   on a gate strap left a Metal1 notch beside the gate bar (M1.b), and stacked pads on neighbouring
+   cascode columns came 0.18 um apart on Metal2 (M2.b). The driver rail is now on the array rail's
+   line, the via levels keep 0.275 um from the bars, and the pads stand upright and 0.15 um higher.
+
+Compensation short of the extracted node
+   With both blocks extracted, the divided node carries about 56 fF of wiring (22 fF in the divider,
+   24 fF in the DAC, 10 fF estimated between the blocks) instead of the 20 fF estimated, so the node
+   grew to about 0.95 pF and Ctop (1.82 pF) was 1.93 times it. The flag latency at ss_cold rose from
+   5.181 to 5.194 ns (latency bench, 2026-12-26, extracted core, divider and DAC). Ctop is now 35.5 um
+   a side (1.89 pF), in the divider and in the core fixture.
+
 Whole front end
 ---------------
 

@@ -199,9 +199,9 @@ that covers the case, or the step of the work that brings it.
      - The model bench reads a DAC sink's gm/Id by its hierarchical name, which a flat extraction of
        a drawn DAC does not have.
      - serious
-     - gm/Id comes from a schematic unit included ahead of the netlist; every other DAC figure from
-       the extraction.
-     - Brought by the drawing of the DAC: model bench with the DAC drawn (row model_agreement)
+     - gm/Id comes from a schematic unit (ip/dac_unit.sp) included ahead of the netlist and biased
+       from the DAC's own gate and cascode lines; every other DAC figure comes from the extraction.
+     - model bench with the DAC drawn (row model_agreement at tt)
    * - 20
      - The stretch item and the drawing of every block did not fit one work item.
      - serious
@@ -220,7 +220,8 @@ that covers the case, or the step of the work that brings it.
      - moderate
      - Ctop stays twice the node's total capacitance whenever the comparator's input capacitance
        changes. The comparator's input, measured against a slow ramp with the clock running (design
-       notes), made the node 0.91 pF, and Ctop is now 1.82 pF.
+       notes), made the node 0.91 pF, and the extracted wiring of the divider and DAC 0.95 pF, so
+       Ctop is now 1.89 pF.
      - latency row at every corner
    * - 23
      - Cutting the bias current gains about 1.4 uW and costs the pass device's headroom at ss_cold.

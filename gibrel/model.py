@@ -24,7 +24,7 @@ RPPD_MISMATCH = 0.015
 # device sizes (um): one device of the input quad, two a side; a dac sink; a divider unit
 QUAD_WIDTH, QUAD_LENGTH = 12.0, 0.5
 SINK_WIDTH, SINK_LENGTH = 0.5, 24.0
-UNIT_WIDTH, UNIT_LENGTH = 2.0, 115.806
+UNIT_WIDTH, UNIT_LENGTH = 2.0, 115.805
 
 # drain noise of the input pair, long channel
 GAMMA = 2.0 / 3.0
@@ -238,6 +238,32 @@ def pair_noise(gm_time, temperature):
     return math.sqrt(4 * BOLTZMANN * (temperature + 273.15) * GAMMA / gm_time)
 
 
+def precharge_noise(capacitance, gm_time, temperature):
+    """Input-referred rms of the kT/C that the precharge leaves on fn and fp: sqrt(2 k T / C) at
+    the outputs of stage 1, over its integration gain gm_time / C."""
+    if not capacitance > 0:
+        raise ModelError("fn's capacitance is not positive")
+    return math.sqrt(2 * BOLTZMANN * (temperature + 273.15) * capacitance) / gm_time
+
+
+def stage2_noise(stage2_gm_time, capacitance, gm_time, temperature):
+    """Input-referred rms of stage 2: its own integrating pair's noise at fn and fp, over stage 1's gain."""
+    return pair_noise(stage2_gm_time, temperature) * capacitance / gm_time
+
+
+def comparator_noise(figures):
+    """The comparator's input-referred rms, estimated: the pair's drain noise over its integration, the
+    precharge kT/C of fn and fp, and stage 2, all from the transient of the comparator run."""
+    def figure(name):
+        return number(figures, name)
+
+    temperature = figure("temperature")
+    gm_time, capacitance = figure("gm_time_ff") * 1e-15, figure("fn_cap_ff") * 1e-15
+    terms = (pair_noise(gm_time, temperature), precharge_noise(capacitance, gm_time, temperature),
+             stage2_noise(figure("stage2_gm_time_ff") * 1e-15, capacitance, gm_time, temperature))
+    return math.sqrt(sum(term ** 2 for term in terms)), terms
+
+
 def offsets(groups):
     """Comparator offset at each common mode from a record keyed 0 and 1."""
     try:
@@ -262,7 +288,7 @@ def extract(figures, groups, node_noise):
     common_first, common_second = figure("common_first_v"), figure("common_second_v")
     if common_first == common_second:
         raise ModelError("the two common modes of the offset run are the same")
-    comparator_noise = pair_noise(figure("gm_time_ff") * 1e-15, figure("temperature"))
+    comparator, _ = comparator_noise(figures)
     node_low, node_high = node_noise
     return Parameters(
         rail=figure("rail"),
@@ -274,7 +300,7 @@ def extract(figures, groups, node_noise):
         offset=first,
         common=common_first,
         cm_slope=(second - first) / (common_second - common_first),
-        noise=(math.hypot(node_low, comparator_noise) / ratio, math.hypot(node_high, comparator_noise) / ratio),
+        noise=(math.hypot(node_low, comparator) / ratio, math.hypot(node_high, comparator) / ratio),
     )
 
 

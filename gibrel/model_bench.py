@@ -128,11 +128,14 @@ def analyse(directory, rail, temperature):
     for name, value in model.printed(parameters).items():
         show(name, value)
 
-    # noise at the shunt, estimated: .noise of the dividers and dac, and the comparator's input pair
-    pair = model.pair_noise(number(figures, "gm_time_ff") * 1e-15, temperature)
+    # noise at the shunt, estimated: .noise of the dividers and dac; the comparator's input pair, the
+    # precharge kT/C of fn and fp and stage 2 from its transient's gm and fn's charge
+    _, (pair, precharge, stage2) = model.comparator_noise(figures)
     show("noise_window_ns", 1e9 * window)
     show("noise_nodes_uv_est", 1e6 * node_noise[1] / parameters.ratio)
     show("noise_pair_uv_est", 1e6 * pair / parameters.ratio)
+    show("noise_precharge_uv_est", 1e6 * precharge / parameters.ratio)
+    show("noise_stage2_uv_est", 1e6 * stage2 / parameters.ratio)
 
     # random terms from the kit's mismatch, and what they do across dies
     sigmas = model.kit_sigmas(model.quad_offset_sigma(), number(figures, "unit_gm_id"))

@@ -13,4 +13,6 @@ xwvref vref vss cparasitic c=5f
 xwiref iref vss cparasitic c=5f
 xwicas icas vss cparasitic c=5f
 xwidet idet vss cparasitic c=5f
+xwinp inp vss cparasitic c=10f
+xwinn inn vss cparasitic c=10f
 .ends gibrel

@@ -2,17 +2,17 @@
 
 * eleven units of the divider's ru under a copy of iref, 1.1 x vref when the reference has settled,
 * so good rises once iref is above 10/11 of its final value at every corner
-xr1 idet r1 vss rppd w=2u l=115.806u
-xr2 r1 r2 vss rppd w=2u l=115.806u
-xr3 r2 r3 vss rppd w=2u l=115.806u
-xr4 r3 r4 vss rppd w=2u l=115.806u
-xr5 r4 r5 vss rppd w=2u l=115.806u
-xr6 r5 r6 vss rppd w=2u l=115.806u
-xr7 r6 r7 vss rppd w=2u l=115.806u
-xr8 r7 r8 vss rppd w=2u l=115.806u
-xr9 r8 r9 vss rppd w=2u l=115.806u
-xr10 r9 r10 vss rppd w=2u l=115.806u
-xr11 r10 vss vss rppd w=2u l=115.806u
+xr1 idet r1 vss rppd w=2u l=115.805u
+xr2 r1 r2 vss rppd w=2u l=115.805u
+xr3 r2 r3 vss rppd w=2u l=115.805u
+xr4 r3 r4 vss rppd w=2u l=115.805u
+xr5 r4 r5 vss rppd w=2u l=115.805u
+xr6 r5 r6 vss rppd w=2u l=115.805u
+xr7 r6 r7 vss rppd w=2u l=115.805u
+xr8 r7 r8 vss rppd w=2u l=115.805u
+xr9 r8 r9 vss rppd w=2u l=115.805u
+xr10 r9 r10 vss rppd w=2u l=115.805u
+xr11 r10 vss vss rppd w=2u l=115.805u
 
 * input pair
 * 4u/4u: long channel for 0.5 V inputs at ss_cold, 1.4 mV vth sigma against the 50 mV between vref and a settled idet

@@ -24,8 +24,8 @@ xkeep tail vbn vss vss sg13_lv_nmos w=0.5u l=8u
 
 * compensation
 * rz two ru units, 30 kohm, puts the zero near the output pole; cc 1.2 pF sets about 1 MHz unity gain
-xrz1 vpg rz1 vss rppd w=2u l=115.806u
-xrz2 rz1 rz vss rppd w=2u l=115.806u
+xrz1 vpg rz1 vss rppd w=2u l=115.805u
+xrz2 rz1 rz vss rppd w=2u l=115.805u
 * bottom plate on fb, where its parasitic adds to the output node only
 xcc rz fb cap_cmim w=28u l=28u
 
@@ -44,16 +44,16 @@ xcas4 fb vcp src vdd sg13_lv_pmos w=4u l=1u
 xcas5 fb vcp src vdd sg13_lv_pmos w=4u l=1u
 
 * rvi, ten units of the divider's ru
-xrvi1 fb rvi1 vss rppd w=2u l=115.806u
-xrvi2 rvi1 rvi2 vss rppd w=2u l=115.806u
-xrvi3 rvi2 rvi3 vss rppd w=2u l=115.806u
-xrvi4 rvi3 rvi4 vss rppd w=2u l=115.806u
-xrvi5 rvi4 rvi5 vss rppd w=2u l=115.806u
-xrvi6 rvi5 rvi6 vss rppd w=2u l=115.806u
-xrvi7 rvi6 rvi7 vss rppd w=2u l=115.806u
-xrvi8 rvi7 rvi8 vss rppd w=2u l=115.806u
-xrvi9 rvi8 rvi9 vss rppd w=2u l=115.806u
-xrvi10 rvi9 vss vss rppd w=2u l=115.806u
+xrvi1 fb rvi1 vss rppd w=2u l=115.805u
+xrvi2 rvi1 rvi2 vss rppd w=2u l=115.805u
+xrvi3 rvi2 rvi3 vss rppd w=2u l=115.805u
+xrvi4 rvi3 rvi4 vss rppd w=2u l=115.805u
+xrvi5 rvi4 rvi5 vss rppd w=2u l=115.805u
+xrvi6 rvi5 rvi6 vss rppd w=2u l=115.805u
+xrvi7 rvi6 rvi7 vss rppd w=2u l=115.805u
+xrvi8 rvi7 rvi8 vss rppd w=2u l=115.805u
+xrvi9 rvi8 rvi9 vss rppd w=2u l=115.805u
+xrvi10 rvi9 vss vss rppd w=2u l=115.805u
 
 * reference copy
 * five pass units under five cascodes, so src and csrc sit at the same voltage

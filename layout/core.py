@@ -1,152 +1,8 @@
-import json
-import os
-import re
-import subprocess
-from pathlib import Path
+from draw import PAD, Drawing
 
-import gdstk
-
-ROOT = Path(__file__).resolve().parent.parent
-KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout"
-OUT = ROOT / "build/gds"
-GRID = 0.005
-
-# layer numbers from the kit's layer properties
-LAYERS = {
-    name: tuple(map(int, number.split("/")))
-    for name, number in re.findall(r"<name>(\S+)</name>\s*<source>(\d+/\d+)</source>",
-                                   (KIT / "tech/sg13g2.lyp").read_text())
-}
-
-# IHP SG13G2 layout rules (um)
-STRIP = 0.16  # PCell contact column, Metal1
-PAD = 0.29  # via landing, 0.05 beyond the via on every side
-VIA = 0.19
-TRACK = 0.29  # Metal2 and Metal3 wires, as wide as the via pads so that no notch forms
-BAR = 0.30  # gate contact bar, 0.07 about the contact
-CONTACT = 0.16
-
-
-def snap(value):
-    return round(value / GRID) * GRID
-
-
-top = gdstk.Cell("core")
-
-
-# net only names the shape for the reader; the connections are LVS's to find
-def box(layer, x1, y1, x2, y2, net=None):
-    shape = gdstk.rectangle((snap(min(x1, x2)), snap(min(y1, y2))), (snap(max(x1, x2)), snap(max(y1, y2))),
-                            layer=LAYERS[layer][0], datatype=LAYERS[layer][1])
-    top.add(shape)
-
-
-def square(layer, x, y, size, net=None):
-    box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2, net)
-
-
-def wire(layer, x1, y1, x2, y2, net, width=TRACK):
-    half = width / 2
-    box(layer, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half, net)
-
-
-def via(level, x, y, net):
-    lower, upper = f"Metal{level}.drawing", f"Metal{level + 1}.drawing"
-    square(lower, x, y, PAD, net)
-    square(f"Via{level}.drawing", x, y, VIA)
-    square(upper, x, y, PAD, net)
-
-
-def stack(x, y, net, upright=False):
-    """Metal1 to Metal3 on a drain column; the pads are stretched to the minimum areas (M1.d, M2.d)."""
-    box("Metal1.drawing", x - 0.16, y - PAD / 2, x + 0.16, y + PAD / 2, net)
-    square("Via1.drawing", x, y, VIA)
-    long, short = (PAD / 2, 0.25) if upright else (0.25, PAD / 2)
-    box("Metal2.drawing", x - long, y - short, x + long, y + short, net)
-    square("Via2.drawing", x, y, VIA)
-    square("Metal3.drawing", x, y, PAD, net)
-
-
-# devices
-
-devices = {}  # PCell name: (kind, w, l, ng)
-cells = {}  # PCell name: its gdstk cell
-
-
-class Mos:
-    """One kit PCell placed with its origin at (x, y); gates contacted on the side given."""
-
-    def __init__(self, kind, w, l, ng, x, y, columns, gates, side):
-        name = f"{kind}_w{w:g}_l{l:g}_ng{ng}".replace(".", "p")
-        devices[name] = (kind, w, l, ng)
-        self.name, self.x, self.y = name, snap(x), snap(y)
-        self.height = snap(w / ng)
-        pitch = l + 0.38
-        self.columns = [snap(x + 0.15 + k * pitch) for k in range(ng + 1)]
-        self.fingers = [snap(x + 0.34 + l / 2 + k * pitch) for k in range(ng)]
-        self.nets, self.side, self.l = columns, side, l
-        self.bottom, self.top = self.y, self.y + self.height
-        edge = self.top if side == "top" else self.bottom
-        sign = 1 if side == "top" else -1
-        self.bar = edge + sign * 0.33  # gate bar centre
-        for column, net in zip(self.columns, columns):
-            box("Metal1.drawing", column - STRIP / 2, self.bottom, column + STRIP / 2, self.top, net)
-        start = 0
-        for index in range(1, ng + 1):
-            if index == ng or gates[index] != gates[start]:
-                self.gate_bar(self.fingers[start], self.fingers[index - 1], edge, sign, gates[start])
-                start = index
-
-    def gate_bar(self, first, last, edge, sign, net):
-        reach = max(self.l / 2, 0.15)
-        box("GatPoly.drawing", first - reach, edge + sign * 0.11, last + reach, edge + sign * 0.48)
-        for finger in self.fingers:
-            if first <= finger <= last:
-                square("Cont.drawing", finger, edge + sign * 0.33, CONTACT)
-        box("Metal1.drawing", first - 0.16, edge + sign * 0.18, last + 0.16, edge + sign * 0.48, net)
-
-    def column(self, net):
-        return [x for x, name in zip(self.columns, self.nets) if name == net]
-
-    def to_rail(self, net, rail):
-        """Extend the columns of net to a rail at height rail."""
-        for x in self.column(net):
-            end = self.bottom if rail < self.bottom else self.top
-            box("Metal1.drawing", x - STRIP / 2, end, x + STRIP / 2, rail, net)
-
-    def slot(self):
-        """A via height inside the active area, near the gate side for short devices."""
-        if self.height < 0.6:
-            return self.y + self.height / 2
-        return self.top - 0.25 if self.side == "top" else self.bottom + 0.25
-
-    def place(self):
-        top.add(gdstk.Reference(cells[self.name], (self.x, self.y)))
-
-
-def stub(x, y1, y2, net):
-    """A vertical Metal1 strap from a gate bar."""
-    box("Metal1.drawing", x - 0.13, min(y1, y2), x + 0.13, max(y1, y2), net)
-
-
-def tie(kind, x1, x2, y, net):
-    """A substrate (ptap) or NWell (ntap) tie strip centred at height y."""
-    box("Activ.drawing", x1, y - 0.2, x2, y + 0.2)
-    if kind == "ptap":
-        box("pSD.drawing", x1 - 0.03, y - 0.23, x2 + 0.03, y + 0.23)
-    count = int((x2 - x1 - 0.3) // 0.4) + 1
-    start = (x1 + x2) / 2 - (count - 1) * 0.2
-    for index in range(count):
-        square("Cont.drawing", start + index * 0.4, y, CONTACT)
-    box("Metal1.drawing", x1, y - 0.2, x2, y + 0.2, net)
-
-
-def label(layer, x, y, net, port=True):
-    """A port: pin box and text on the metal's pin purpose; other nets get a text only."""
-    metal = LAYERS[f"{layer}.pin"] if port else LAYERS[f"{layer}.text"]
-    if port:
-        square(f"{layer}.pin", x, y, 0.2)
-    top.add(gdstk.Label(net, (snap(x), snap(y)), layer=metal[0], texttype=metal[1]))
+drawing = Drawing("core")
+box, square, wire, via, stack = drawing.box, drawing.square, drawing.wire, drawing.via, drawing.stack
+stub, tie, label, mos = drawing.stub, drawing.tie, drawing.label, drawing.mos
 
 
 # rows, tracks and rails (y, um)
@@ -157,13 +13,6 @@ CHANNEL = [8.93, 9.43, 9.93, 10.93, 11.43]
 SR_P_TOP, SR_N_BOTTOM = 16.95, 18.61  # SR latch rows, gates facing each other
 SR_CHANNEL = [17.28, 17.78, 18.28]
 OUTP_X, FN_X, TAIL_X, INP_X, VSS_X = 3.0, 0.44, 6.75, 7.4, 8.3
-placed = []
-
-
-def mos(*args):
-    device = Mos(*args)
-    placed.append(device)
-    return device
 
 
 def quad():
@@ -279,7 +128,7 @@ def stage_two():
     # clkb lands on a stretch of the bar left of the fingers, clear of the fn column
     box("Metal1.drawing", -1.35, P_BOTTOM - 0.48, -0.9, P_BOTTOM - 0.18, "clkb")
     via(1, -1.2, CHANNEL[4], "clkb")
-    for device in placed:
+    for device in drawing.mosfets:
         for x in device.column("latch"):
             via(1, x, P_BOTTOM + 0.45, "latch")
     wire("Metal2.drawing", -3.28, P_BOTTOM + 0.45, 3.28, P_BOTTOM + 0.45, "latch")
@@ -406,22 +255,7 @@ def build():
     clock_driver()
     sr_latch()
     rails()
-
-    # kit PCells, one device a run, through KLayout's Python
-    folder = OUT / "devices"
-    subprocess.run([os.environ["PYTHON_EXE"], str(ROOT / "layout/devices.py"), str(folder), json.dumps(devices)],
-                   check=True)
-    for name in devices:
-        cells[name] = gdstk.read_gds(folder / f"{name}.gds").cells[0]
-    for device in placed:
-        device.place()
-
-    library = gdstk.Library("gibrel", unit=1e-6, precision=1e-9)
-    library.add(top, *cells.values())
-    OUT.mkdir(parents=True, exist_ok=True)
-    library.write_gds(OUT / "core.gds")
-    width, height = (top.bounding_box()[1][i] - top.bounding_box()[0][i] for i in (0, 1))
-    print(f"core: {width:.2f} x {height:.2f} um")
+    drawing.write()
 
 
 if __name__ == "__main__":

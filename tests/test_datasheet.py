@@ -287,3 +287,13 @@ def test_garbled_header_fails(project, tmp_path):
     path.write_text(path.read_text().replace("row,where", "row;where", 1))
     result = datasheet(project, run, tmp_path / "doc")
     assert result.returncode != 0 and "header" in result.stderr
+
+
+def test_source_names_each_extracted_cell():
+    sys.path.insert(0, str(SCRIPT.parent))
+    import datasheet as tool
+
+    drawn = {"core": [], "divider": [], "dac": []}
+    assert tool.extracted_label({"dac", "core", "divider"}, drawn) == "extracted core, divider and dac"
+    assert tool.extracted_label({"dac"}, drawn) == "extracted dac"
+    assert tool.extracted_label(set(), drawn) == "schematic"

@@ -86,7 +86,8 @@ def comparator_file(path, offsets):
 def figures(**changes):
     values = dict(ratio_p=0.6667, ratio_n=0.6665, thevenin_ohm=10000.0, mismatch_uv=73.33, fixed_ua=1.34,
                   bit0_ua=0.335, bit1_ua=0.67, bit2_ua=1.34, bit3_ua=2.68, common_first_v=0.7,
-                  common_second_v=0.6, gm_time_ff=400.0, temperature=27.0, rail=1.1)
+                  common_second_v=0.6, gm_time_ff=400.0, fn_cap_ff=100.0, stage2_gm_time_ff=200.0,
+                  temperature=27.0, rail=1.1)
     values.update(changes)
     return values
 
@@ -102,8 +103,13 @@ def test_extraction_of_a_synthetic_record(tmp_path):
     assert model.gain_error(parameters) == pytest.approx(0.0051, abs=0.0002)
     assert parameters.mismatch == pytest.approx(1e-4, rel=1e-3)
     assert model.unit_errors(parameters) == pytest.approx([0.0, 0.0, 0.0, 0.0, 0.0], abs=1e-9)
-    pair = math.sqrt(4 * 1.380649e-23 * 300.15 * 2 / 3 / 400e-15)
-    assert parameters.noise[1] == pytest.approx(math.hypot(70e-6, pair) / 0.6666, rel=1e-6)
+    # pair 4kT gamma / gm_time; precharge sqrt(2kT/C) over a gain of 4; stage 2's pair over the same gain
+    kt = 1.380649e-23 * 300.15
+    pair = math.sqrt(4 * kt * 2 / 3 / 400e-15)
+    precharge = math.sqrt(2 * kt / 100e-15) / 4
+    stage2 = math.sqrt(4 * kt * 2 / 3 / 200e-15) / 4
+    comparator = math.sqrt(pair ** 2 + precharge ** 2 + stage2 ** 2)
+    assert parameters.noise[1] == pytest.approx(math.hypot(70e-6, comparator) / 0.6666, rel=1e-6)
 
 
 def test_integrated_noise_of_a_flat_spectrum():

@@ -121,8 +121,17 @@ def worst(found, spec):
 
 
 def extracted_in(log, drawn):
+    """The drawn cells that a run's netlist holds as extracted."""
     lines = log.read_text(errors="replace").splitlines()
-    return any(line.startswith(f"* {cell}, extracted by") for line in lines for cell in drawn)
+    return {cell for cell in drawn if any(line.startswith(f"* {cell}, extracted by") for line in lines)}
+
+
+def extracted_label(cells, drawn):
+    names = [cell for cell in drawn if cell in cells]
+    if not names:
+        return "schematic"
+    listed = names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+    return "extracted " + listed
 
 
 def deck_holds(deck, drawn, seen=None):
@@ -154,16 +163,14 @@ def source(spec, found, run, config):
     if bench in COMMAND_SOURCES:
         return COMMAND_SOURCES[bench]
     drawn = config["drawn"]
-    label = "extracted " + " and ".join(drawn) if drawn else "layout"
-    if any(line["netlist"] == "layout" for line in found):
-        return label
     entry = config["benches"].get(bench)
     if entry is None or "deck" not in entry:
         raise DatasheetError(f"row {spec['name']}: no deck for bench {bench}, so its source is not known")
     logs = sorted((run / "spec" / bench).glob("*/cells.spice"))
     if logs:
-        return label if any(extracted_in(log, drawn) for log in logs) else "schematic"
-    return label if deck_holds((ROOT / entry["deck"]).resolve(), drawn) else "schematic"
+        return extracted_label(set().union(*(extracted_in(log, drawn) for log in logs)), drawn)
+    deck = (ROOT / entry["deck"]).resolve()
+    return extracted_label({cell for cell in drawn if deck_holds(deck, {cell: drawn[cell]})}, drawn)
 
 
 def number(value):

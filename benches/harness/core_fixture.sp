@@ -22,8 +22,8 @@ xrp sourcep inp vss rppd w=2u l=77.115u
 xrn sourcen inn vss rppd w=2u l=77.115u
 xcp inp vss cap_cmim w=22.6u l=22.6u
 xcn inn vss cap_cmim w=22.6u l=22.6u
-xctp pinp inp cap_cmim w=34.8u l=34.8u
-xctn pinn inn cap_cmim w=34.8u l=34.8u
+xctp pinp inp cap_cmim w=35.5u l=35.5u
+xctn pinn inn cap_cmim w=35.5u l=35.5u
 
 .include $ROOT/ip/core.sp
 xdut vdd vss clk inp inn flag core

@@ -1,5 +1,7 @@
 model: reference current and each dac weight's current, bias, v-to-i and dac at the trip's inp voltage
 .include $SIGNOFF_HEADER
+* a schematic unit for the sink's gm/id, which the flat extraction of the drawn dac does not name
+.include $ROOT/ip/dac_unit.sp
 .include $SIGNOFF_NETLIST
 
 .csparam supply={vdd}
@@ -13,6 +15,8 @@ xvtoi vdd 0 vref vbn vcp iref_out icas idet vtoi
 xrefgood vdd 0 vref vbn idet good refgood
 viref iref_out iref 0
 xdut vdd 0 iref icas code3 code2 code1 code0 inp inn dac
+xunit unit iref icas 0 dac_unit
+vunit unit 0 {2/3*(vcm - 0.02875)}
 
 * inp and inn where the dividers hold them at the trip of a mid code (57.5 mV)
 vinp inp 0 {2/3*(vcm - 0.02875)}
@@ -36,7 +40,7 @@ let unit_gm_id = 0
 op
 let const.iref_ua = i(viref)*1e6
 let const.fixed_ua = -i(vinp)*1e6
-let const.unit_gm_id = @n.xdut.xfix0.xsink.nsg13_lv_nmos[gm]/@n.xdut.xfix0.xsink.nsg13_lv_nmos[ids]
+let const.unit_gm_id = @n.xunit.xsink.nsg13_lv_nmos[gm]/@n.xunit.xsink.nsg13_lv_nmos[ids]
 destroy all
 
 * each weight on its own
