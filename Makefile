@@ -82,8 +82,8 @@ cosim:
 	iverilog -g2012 -s gibrel_logic_cosim -o build/cosim/gibrel_logic.vvp $(CELL_MODELS) $(LOGIC_RTL) \
 	  benches/logic/gibrel_logic_cosim.sv 2> build/cosim/iverilog.log || { cat build/cosim/iverilog.log; exit 1; }
 
-# the logic synthesised on the kit's cells (build/logic/gibrel_logic.v), as a SPICE subcircuit (gibrel_logic.sp),
-# and the initial conditions of its idle state for the power bench (idle_state.sp)
+# the logic synthesised on the kit's cells (build/logic/gibrel_logic.v), as a SPICE subcircuit by OpenROAD's
+# write_cdl (gibrel_logic.sp), and the initial conditions of its idle state for the power bench (idle_state.sp)
 logic: $(READY)
 	@test -n "$(PDK_ROOT)" || { echo "logic: PDK_ROOT is not set"; exit 1; }
 	mkdir -p build/logic
@@ -93,10 +93,10 @@ logic: $(READY)
 	  opt_clean -purge; check -assert; tee -q -o build/logic/cells.txt stat -liberty $(LIBERTY); \
 	  write_verilog -noattr -noexpr build/logic/gibrel_logic.v"
 	@grep -E "cells$$|Chip area" build/logic/cells.txt
-	$(PYTHON) tools/netlist_spice.py build/logic/gibrel_logic.v --cells $(STDCELL)/spice/sg13g2_stdcell.spice \
-	  --models $(STDCELL)/verilog/sg13g2_stdcell.v --ports "$(LOGIC_PINS)" --output build/logic/gibrel_logic.sp
+	bash flow/logic_spice.sh build/logic/gibrel_logic.v build/logic/gibrel_logic.sp "$(LOGIC_PINS)"
 	$(PYTHON) tools/idle_state.py build/logic/gibrel_logic.v --spice build/logic/gibrel_logic.sp \
-	  --models $(CELL_MODELS) --instance xlogic --output build/logic/idle_state.sp
+	  --liberty $(LIBERTY) --kit $(PDK_ROOT)/ihp-sg13g2 --models $(CELL_MODELS) --instance xlogic \
+	  --output build/logic/idle_state.sp
 
 # the logic through the kit's stock OpenROAD flow in build/flow, as the bench seq_flow runs it
 flow:

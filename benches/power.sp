@@ -12,8 +12,8 @@ xdut vdd 0 sensep sensen vref clk dac_code3 dac_code2 dac_code1 dac_code0 flag_l
 xlogic vdd 0 clk rst_n test refgood flag_latch code3 code2 code1 code0 dac_code3 dac_code2 dac_code1 dac_code0
 + flag ready sdo done gibrel_logic
 
-* the logic starts in its idle state after the ready count, which the bench checks below, because the count
-* itself would take 130 periods
+* the logic starts in its idle state after the ready count, which the bench checks below: the count from a
+* release of rst_n takes 130 periods, and ready rose at 529 ns after 32 min of cpu at tt
 .include $ROOT/build/logic/idle_state.sp
 
 * flag drives a kit flip-flop input
@@ -21,7 +21,41 @@ xload flag_q flag_qn clk flag vddb vddb 0 sg13g2_dfrbp_1
 
 .control
 set num_threads=1
-save flag ready sp_src sn_src i(vdd) i(vsp) i(vsn) xlogic.gated_clk
+* klu rather than sparse 1.3: at ss_cold the stack nodes inside the logic's cells are held by leakage alone,
+* and without rshunt sparse 1.3 pivots round them with a fill-in of almost four times the matrix (250 s for the
+* operating point against 29 s); both find the same node voltages within 1 uV
+option klu
+save flag ready refgood sp_src sn_src i(vdd) i(vsp) i(vsn) xlogic.gated_clk
+let half = supply / 2
+
+* dc current of each sense pin at code 15 and code 0; an extra ohm on one kelvin trace shifts the sensed
+* voltage by that pin's current, so the larger current is the error per ohm of trace mismatch; a dc point with
+* the bias at its zero-current state voids the run
+let code = 15
+.include $ROOT/benches/harness/set_code.ctl
+op
+let sensep_ua = -i(vsp) * 1e6
+let sensen_ua = -i(vsn) * 1e6
+let trace_uv = (abs(sensep_ua) + abs(sensen_ua) + abs(abs(sensep_ua) - abs(sensen_ua))) / 2
+echo "sensep_code15_ua = $&sensep_ua"
+echo "sensen_code15_ua = $&sensen_ua"
+echo "trace_code15_uv_per_ohm = $&trace_uv"
+if v(refgood) lt half
+  echo "Error: power: the bias rested at zero current in the dc point at code 15"
+end
+
+let code = 0
+.include $ROOT/benches/harness/set_code.ctl
+op
+let sensep_ua = -i(vsp) * 1e6
+let sensen_ua = -i(vsn) * 1e6
+let trace_uv = (abs(sensep_ua) + abs(sensen_ua) + abs(abs(sensep_ua) - abs(sensen_ua))) / 2
+echo "sensep_code0_ua = $&sensep_ua"
+echo "sensen_code0_ua = $&sensen_ua"
+echo "trace_code0_uv_per_ohm = $&trace_uv"
+if v(refgood) lt half
+  echo "Error: power: the bias rested at zero current in the dc point at code 0"
+end
 
 * code 8 (60 mV); the shunt alternates between 50 and 70 mV between clock edges
 let code = 8
@@ -36,12 +70,16 @@ tran 20p 48.5n
 
 * four whole shunt periods after settling
 let p_vdd = -supply * i(vdd)
-let p_rail = -v(sp_src) * i(vsp) - v(sn_src) * i(vsn)
+let p_sensep = -v(sp_src) * i(vsp)
+let p_sensen = -v(sn_src) * i(vsn)
 meas tran vdd_w avg p_vdd from=16.5n to=48.5n > /dev/null
-meas tran rail_w avg p_rail from=16.5n to=48.5n > /dev/null
+meas tran sensep_w avg p_sensep from=16.5n to=48.5n > /dev/null
+meas tran sensen_w avg p_sensen from=16.5n to=48.5n > /dev/null
+meas tran vdd_a avg i(vdd) from=16.5n to=48.5n > /dev/null
+meas tran sensep_a avg i(vsp) from=16.5n to=48.5n > /dev/null
+meas tran sensen_a avg i(vsn) from=16.5n to=48.5n > /dev/null
 
 * the flag must toggle at every edge of the window: a missed rise or fall voids the run
-let half = supply / 2
 meas tran fourth_rise when v(flag)=$&half rise=4 td=16.5n > /dev/null
 meas tran fourth_fall when v(flag)=$&half fall=4 td=16.5n > /dev/null
 
@@ -51,11 +89,21 @@ meas tran gated_max max v(xlogic.gated_clk) > /dev/null
 let idle = ready_min gt half and gated_max lt half
 if idle
   let vdd_uw = vdd_w * 1e6
-  let rail_uw = rail_w * 1e6
+  let sensep_uw = sensep_w * 1e6
+  let sensen_uw = sensen_w * 1e6
+  let rail_uw = sensep_uw + sensen_uw
   let power_uw = vdd_uw + rail_uw
+  let vdd_ua = -vdd_a * 1e6
+  let sensep_ua = -sensep_a * 1e6
+  let sensen_ua = -sensen_a * 1e6
   echo "vdd_uw = $&vdd_uw"
+  echo "sensep_uw = $&sensep_uw"
+  echo "sensen_uw = $&sensen_uw"
   echo "rail_uw = $&rail_uw"
   echo "power_uw = $&power_uw"
+  echo "vdd_ua = $&vdd_ua"
+  echo "sensep_ua = $&sensep_ua"
+  echo "sensen_ua = $&sensen_ua"
 else
   echo "Error: power: the logic left its idle state (ready $&ready_min V, gated clock up to $&gated_max V)"
 end

@@ -278,6 +278,21 @@ Characteristics
    |model_run|). With the comparator offset sigma measured at tt in that run (1.63 mV), 72.9 % of
    dies lie within +-3 mV at every code.
 
+Supply
+------
+
+The power bench runs the whole front end with the synthesised logic as the kit's transistor-level
+cells in its idle state, at code 8 with the shunt alternating between 50 and 70 mV at every clock
+edge. Power and the average currents are taken over four shunt periods of the transient, and the
+sense pins' dc input currents at codes 15 and 0 from operating points before it. The sense pins
+carry the dividers' current and, on sensep, the DAC's, so sensep draws more than sensen, and more at
+higher codes. A resistance mismatch between the two Kelvin traces adds the larger pin's current
+times the mismatch to the sensed voltage, the error per ohm below. The specification's power row is
+judged at tt. At ff_hot the supply power exceeds the typical figure, mostly through leakage at
+125 C.
+
+.. include:: datasheet_supply.rst
+
 Normal operation
 ----------------
 

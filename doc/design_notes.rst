@@ -226,8 +226,20 @@ Idle logic by nodesets did not hold
    the count itself would take 130 periods of the whole circuit. A .nodeset on every flip-flop's Q was
    lost in the operating point's gmin stepping, and every flip-flop came up cleared, with ready low and
    the clock gate open. tools/idle_state.py now takes the idle state from an Icarus run of the
-   synthesised netlist and writes .ic lines on Q and on the slave latch's inner nodes. The bench checks
-   that ready stays high and the gated clock stays parked, and voids the run otherwise.
+   synthesised netlist and writes .ic lines on each storage cell's state nodes. It finds those nodes by
+   simulating each kit cell alone in both states, so it serves any flip-flop or latch of the kit and
+   not only one cell whose inner names it knew. The bench checks that ready stays high and the gated
+   clock stays parked, and voids the run otherwise. A reset in the bench's own transient would reach
+   the idle state without .ic lines, but ready rose only at 529 ns and 600 ns took 32 min of CPU at tt.
+
+Power run at ss_cold stuck in its operating point
+   The power bench with the idle logic did not finish at ss_cold in 20 min. At -40 C the stack nodes
+   inside the logic's cells are held only by about 1e-16 S of leakage, and ngspice's default sparse
+   solver pivoted round those rows and filled the matrix of the logic alone from 43,000 to 200,000
+   entries, so each factorisation of the dynamic gmin stepping took about 60 s instead of 0.4 s at tt.
+   The .ic lines were not the cause: without them the operating point took as long. The bench now
+   runs with KLU, which takes 29 s for the whole operating point and finds the same node voltages
+   within 1 uV, and the whole run takes about 200 s at each corner.
 
 XSPICE devices cut trtol to 1
    With any XSPICE device in the circuit, ngspice cuts trtol from 7 to 1. 300 ns of the read-out bench
@@ -280,6 +292,14 @@ Planted DAC fault outside the trip search
 
 Benches
 -------
+
+Brown-out run stopped on nets with no dc path
+   With the divider and the DAC extracted, the brown-out run with the shunt at 1.5 times the
+   threshold stopped at ss_cold 2 us after the dip with a time step too small, while tt ran through.
+   The extractions leave nets that only capacitance holds: each rppd body, and the open sources of
+   the DAC's dummy cascodes. The front end's runs now give every node 1 Tohm to ground (rshunt), and
+   the run reaches its end at ss_cold (brown-out bench, 2026-12-26, working tree of commit 125a034,
+   extracted core, divider and DAC, 423 s of CPU).
 
 Comparison operators in ngspice control scripts
    In a .control block, ``>`` and ``<`` redirect output and input, so ``let hit = a > b`` wrote a

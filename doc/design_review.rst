@@ -4,8 +4,9 @@ Design review
 The plan was reviewed against the specification before design work started, and the findings below
 were folded into the architecture. A second reading of the plan added the cases R1 to R4, a review of
 the changed plan added the findings 12 to 15, and a review of the first circuit added C1 to C4. A review of the plan beyond the binding rows (the
-stretch rows and every block drawn) added the findings 16 to 25. Each row names the test or run
-that covers the case, or the step of the work that brings it.
+stretch rows and every block drawn) added the findings 16 to 25, and the drawing of the divider and
+DAC added D1 to D6. Each row names the test or run that covers the case, or the step of the work
+that brings it.
 
 .. list-table::
    :header-rows: 1
@@ -242,3 +243,46 @@ that covers the case, or the step of the work that brings it.
      - moderate
      - The tail copy joins the interdigitated row.
      - Brought by the drawing of the V-to-I converter: its LVS (pending row vtoi_layout)
+   * - D1
+     - A drawing script can wire one unit of a DAC weight to another bit's switch, which moves two
+       weights and no schematic.
+     - serious
+     - The steered units take their switch nets from one table in layout/dac.py, and LVS compares
+       the drawn DAC with its schematic.
+     - planted fault tests/faults/dac_layout_fault.patch (one weight-8 unit on the bit-2 switch
+       nets), caught by the LVS of signoff/dac.toml
+   * - D2
+     - The power bench with the idle logic did not finish at ss_cold in 20 min, so supply power was
+       known at tt and ff_hot only.
+     - moderate
+     - The inner stack nodes of the logic's cells are held by leakage alone at -40 C, and ngspice's
+       default sparse solver filled the matrix almost fourfold round them (250 s for the operating
+       point). The bench uses KLU (29 s), and the front end's runs give every node 1 Tohm to ground.
+     - power bench at tt, ss_cold and ff_hot (rows supply_current and sense_current)
+   * - D3
+     - The datasheet gave no supply current at the corners, no input current of the sense pins and
+       no error for a mismatch of the Kelvin traces.
+     - moderate
+     - The power bench prints each supply's power and current and each sense pin's dc current at
+       codes 15 and 0, and the datasheet's supply table is generated from it.
+     - power bench at every corner; datasheet section "Supply"
+   * - D4
+     - tools/idle_state.py knew the inner node names of one flip-flop cell and failed on any other.
+     - moderate
+     - The tool finds each storage cell's state nodes by simulating the kit cell alone in both
+       states, with its pins from the Liberty. Reaching the idle state by a reset in the bench's own
+       transient was tried and costs about 32 min of CPU at tt (ready at 529 ns).
+     - tests/test_idle_state.py (a flop cell and a refused scan flop); power bench
+   * - D5
+     - tools/netlist_spice.py parsed Verilog by hand to write the logic as SPICE.
+     - minor
+     - OpenROAD's write_cdl with the kit's CDL writes the netlist (flow/logic_spice.sh); the script
+       only puts the ports in the benches' order, with the supplies, and checks each once.
+     - tests/test_logic_spice.py; make logic; power bench
+   * - D6
+     - The model's noise left out the precharge kT/C of fn and fp and the second stage.
+     - minor
+     - Both are estimated from the comparator's transient at the trip point: fn's capacitance from
+       the charge the pair draws over the window, and stage 2's pair noise from its gm over its own
+       integration, each over stage 1's gain.
+     - model bench (figures noise_precharge_uv_est and noise_stage2_uv_est)

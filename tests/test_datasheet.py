@@ -154,11 +154,28 @@ def project(tmp_path):
     return config
 
 
-def make_run(folder, lines, table=TABLE):
+POWER_LOG = """vdd_uw = 165.3
+sensep_uw = 31.4
+sensen_uw = 25.4
+power_uw = 222.1
+vdd_ua = 137.8
+sensep_ua = 27.8
+sensen_ua = 23.8
+sensep_code15_ua = 28.9
+sensen_code15_ua = 24.2
+trace_code15_uv_per_ohm = 28.9
+trace_code0_uv_per_ohm = 25.6
+"""
+
+
+def make_run(folder, lines, table=TABLE, power=POWER_LOG):
     spec = folder / "spec"
     spec.mkdir(parents=True)
     (spec / "values.csv").write_text(HEADER + "".join(line + "\n" for line in lines))
     (spec / "table.md").write_text(table)
+    for corner in ("tt", "ss_cold", "ff_hot"):
+        (spec / "power" / corner).mkdir(parents=True)
+        (spec / "power" / corner / "run.log").write_text(power)
     return folder
 
 
@@ -297,3 +314,17 @@ def test_source_names_each_extracted_cell():
     assert tool.extracted_label({"dac", "core", "divider"}, drawn) == "extracted core, divider and dac"
     assert tool.extracted_label({"dac"}, drawn) == "extracted dac"
     assert tool.extracted_label(set(), drawn) == "schematic"
+
+
+def test_supply_table_at_every_corner(project, tmp_path):
+    run = make_run(tmp_path / "run", VALUES)
+    datasheet(project, run, tmp_path / "doc")
+    text = (tmp_path / "doc" / "datasheet_supply.rst").read_text()
+    assert "     - tt\n     - ss_cold\n     - ff_hot" in text
+    assert "   * - Supply power\n     - 222.1\n     - 222.1\n     - 222.1\n     - uW" in text
+
+
+def test_supply_figure_missing_fails(project, tmp_path):
+    run = make_run(tmp_path / "run", VALUES, power=POWER_LOG.replace("vdd_ua = 137.8\n", ""))
+    result = datasheet(project, run, tmp_path / "doc")
+    assert result.returncode != 0 and "0 values of vdd_ua" in result.stderr

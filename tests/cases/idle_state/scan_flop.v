@@ -1,0 +1,25 @@
+module gibrel_logic(clk, rst_n, test, refgood, flag_latch, code, dac_code, flag, ready, sdo, done);
+  input clk;
+  input rst_n;
+  input test;
+  input refgood;
+  input flag_latch;
+  input [3:0] code;
+  output [3:0] dac_code;
+  output flag;
+  output ready;
+  output sdo;
+  output done;
+  wire high;
+  wire low;
+  sg13g2_tiehi tie_high (.L_HI(high));
+  sg13g2_tielo tie_low (.L_LO(low));
+  sg13g2_dfrbpq_1 ready_reg (.Q(ready), .CLK(clk), .D(refgood), .RESET_B(rst_n));
+  sg13g2_sdfbbp_1 held_reg (.Q(done), .Q_N(), .CLK(clk), .D(low), .RESET_B(rst_n), .SCD(low), .SCE(low), .SET_B(high));
+  sg13g2_and2_1 flag_gate (.X(flag), .A(flag_latch), .B(ready));
+  sg13g2_buf_1 sdo_buffer (.X(sdo), .A(low));
+  sg13g2_buf_1 code0 (.X(dac_code[0]), .A(code[0]));
+  sg13g2_buf_1 code1 (.X(dac_code[1]), .A(code[1]));
+  sg13g2_buf_1 code2 (.X(dac_code[2]), .A(code[2]));
+  sg13g2_buf_1 code3 (.X(dac_code[3]), .A(code[3]));
+endmodule

@@ -55,12 +55,21 @@ the logic `gibrel_logic`.
 | sdo | output | CMOS | read-out: start bit, trip bit, code MSB first, one bit a clock |
 | done | output | CMOS | read-out complete, high until test falls |
 
-The comparator and the SR latch form the drawn cell `core`, 20.6 x 22.8 um, whose layout is made by
-`layout/core.py` from the kit's device PCells, with the input quad in common centroid between dummy
-gates. Every bench that holds the core simulates its extracted layout; the other blocks are
-simulated from their schematics.
+Three analog blocks are drawn, each by a short script in `layout/` from the kit's device PCells on one
+module of drawing helpers (`layout/draw.py`): the core (comparator and SR latch, 20.6 x 22.8 um, the
+input quad in common centroid between dummy gates), the divider (107.2 x 124.3 um, the eight rppd
+units in one row with each top unit centred on its two bottom units, the cmims of INP and INN as
+mirror images) and the DAC (152.6 x 58.0 um, the 29 sinks in one common-centroid array inside a ring
+of dummies, INN's dummy cascodes as the mirror of INP's). Each is signed off in its own
+configuration (`signoff/core.toml`, `signoff/divider.toml`, `signoff/dac.toml`), and every bench
+that holds one simulates its extracted layout. The bias, V-to-I converter and detector are simulated
+from their schematics.
 
 ![core layout](doc/core_layout.png)
+
+![divider layout](doc/divider_layout.png)
+
+![dac layout](doc/dac_layout.png)
 
 The logic goes through the kit's stock OpenROAD flow (`flow/`), 249 cells on 137 x 137 um. Its DRC
 in the flow's KLayout deck runs with the deck's density rules switched off: they bound the fill of a
@@ -182,17 +191,20 @@ make test
 ```
 
 On a fresh clone, each does its own set-up first: the Python environment in `build/venv` with the
-packages the project imports (numpy, scipy, pytest, gdstk, matplotlib), the core's GDS, and for
+packages the project imports (numpy, scipy, pytest, gdstk, matplotlib), the drawn blocks' GDS, and for
 `make test` the logic's Icarus build and its synthesised netlist. `make run` then simulates the whole
 front end at the typical corner, one run a code on every core (`CORES=n` for fewer), and prints the
 trip point of each code as its run ends. `make test` runs the unit tests, `make rules`, `make cosim`,
-`make logic` and `signoff run` on every configuration in `signoff/`, then prints `signoff/pending`.
+`make logic` and `signoff run` on every configuration in `signoff/`, side by side, then prints
+`signoff/pending`.
 
-`make layout` draws the core into `build/gds/core.gds`. `make rules` measures LU.b and the
-wide-metal spacing on it with the project's own code (`layout/rules.py`) and fails on any count above
-zero; these counts are gated there and not in signoff, whose command benches must read a netlist.
+`make layout` draws every drawn block into `build/gds/BLOCK.gds`, and `make pictures` plots each into
+`doc/BLOCK_layout.png`. `make rules` measures LU.b and the wide-metal spacing on every drawn GDS with
+the project's own code (`layout/rules.py`) and fails on any count above zero; these counts are gated
+there and not in signoff, whose command benches must read a netlist.
 `make cosim` compiles the logic for ngspice's d_cosim, `make logic` synthesises it on the kit's cells
-and writes its SPICE netlist with the initial conditions of its idle state, and `make flow` takes it
+and writes its SPICE netlist with OpenROAD's write_cdl and the kit's CDL (`flow/logic_spice.sh`),
+with the initial conditions of its idle state, and `make flow` takes it
 through the stock OpenROAD flow. `make datasheet RUN="name"` rewrites the datasheet's table and
 plots from the last `signoff run`. `make crossings` runs each block's shortest bench at the
 crossings of the ranges, outside CI, and writes `doc/crossings.rst`. `make tables` rewrites the
@@ -209,14 +221,14 @@ that failed stands in `signoff/pending`.
 
 | folder | contents |
 |---|---|
-| `ip/` | one hand-written SPICE subcircuit a block: divider, bias, vtoi, refgood (the detector), dac, comparator, srlatch, core (comparator and SR latch) and the analog macro, gibrel |
+| `ip/` | one hand-written SPICE subcircuit a block: divider, bias, vtoi, refgood (the detector), dac and its units (dac_unit), comparator, srlatch, core (comparator and SR latch) and the analog macro, gibrel |
 | `rtl/` | the logic in SystemVerilog: ready count, test sequencer, logic block with the clock gate, and the top, gibrel_top |
-| `flow/` | the configuration, constraints and script of the stock OpenROAD flow |
-| `layout/` | the drawing script of the core, its PCell helper and picture, and the project's own rule measurement |
+| `flow/` | the configuration, constraints and script of the stock OpenROAD flow, and the logic's SPICE netlist by write_cdl |
+| `layout/` | the drawing scripts of the core, divider and DAC, their shared drawing helpers, PCell fetch and picture, and the project's own rule measurement |
 | `benches/` | plain ngspice testbenches, the fixtures that drive the whole front end and the core, the searches they share, the model bench's decks (`benches/model/`) and the logic's Icarus benches (`benches/logic/`) |
 | `gibrel/` | product code: trip points from decision records, the trip table of `make run`, the model and its bench |
-| `signoff/` | the configurations of the front end (gibrel) and of the drawn core, the locked limits and the pending list |
+| `signoff/` | the configurations of the front end (gibrel) and of the drawn core, divider and DAC, the locked limits and the pending list |
 | `crossings/` | the configuration of the crossing runs, outside CI |
-| `tools/` | the gm/ID sweep, the crossing table, the netlist converter and idle state of the logic, and the datasheet's table and plots |
+| `tools/` | the gm/ID sweep, the crossing table, the idle state of the logic, and the datasheet's tables and plots |
 | `tests/` | unit tests, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | datasheet, design review table, design notes, the attempts on missed rows, the crossing table, tables and plots |
