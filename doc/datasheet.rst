@@ -237,9 +237,8 @@ devices are silent in transient. The model therefore combines the noise of the d
 the comparator taken from its transient at the trip point: the thermal noise of the input pair over
 its integrated transconductance, the kT/C that the precharge leaves on fn and fp (with their
 capacitance from the charge that the pair draws over the window), divided by the integration gain,
-and the second stage's own pair noise over the same gain. At tt they are 114, 256, 72 and 66 uV rms
-at the shunt, 297 uV in all at code 15 (model bench, 2026-12-26, working tree of commit d986fb3 with
-the divider and DAC extracted).
+and the second stage's own pair noise over the same gain. At tt they are 113, 256, 72 and 66 uV rms
+at the shunt, 296 uV in all at code 15 (model bench of |model_run|).
 
 .. include:: datasheet_rows.rst
 
@@ -275,7 +274,7 @@ Characteristics
    :width: 600px
 
    Share of dies whose trip error lies within a limit at every code, untrimmed, from the model (run:
-   |model_run|). With the comparator offset sigma measured at tt in that run (1.63 mV), 72.9 % of
+   |model_run|). With the comparator offset sigma measured at tt in that run (1.63 mV), 72.7 % of
    dies lie within +-3 mV at every code.
 
 Supply

@@ -151,13 +151,15 @@ Divided nodes loaded unequally
    With the first tracks, inn had about 1.1 fF more to vss than inp, and a common-mode step of both
    pins from 0.9 to 1.3 V moved inp and inn apart by about 78 uV at tt after extraction. inp's track
    now runs on to the fifth unit and both Metal3 columns start at the same height, which leaves
-   0.7 fF between them and 23.6 uV (row divider_match, signoff/divider.toml, 2026-12-26, extracted
-   layout).
+   0.7 fF between them and 23.6 uV (row divider_match of signoff/divider.toml at tt, 2026-12-26,
+   working tree of commit d986fb3 with the divider drawn, extracted layout). With Ctop at 1.89 pF it
+   is 25.5 uV at ff_hot (same row, commit 125a034).
 
 DAC array loaded INP with its supply bus
    The first floor plan of the DAC, a 7 x 5 core of units, was 243 x 46 um and put 50 fF of wiring
    on inp, 34 fF of it to a vdd bus 0.26 um away. The vdd bus now keeps 1 um from the inp bus and
-   the core of units is 3 x 11, which leaves 23.6 fF on inp and on inn alike (extracted layout).
+   the core of units is 3 x 11, which leaves 23.6 fF on inp and on inn alike (extracted layout of
+   commit 125a034).
 
 End dummies of the cascode rows floated
    The dummy cascodes at the ends of each row lay beyond the outer substrate rails, so their gates
@@ -179,8 +181,10 @@ Compensation short of the extracted node
    With both blocks extracted, the divided node carries about 56 fF of wiring (22 fF in the divider,
    24 fF in the DAC, 10 fF estimated between the blocks) instead of the 20 fF estimated, so the node
    grew to about 0.95 pF and Ctop (1.82 pF) was 1.93 times it. The flag latency at ss_cold rose from
-   5.181 to 5.194 ns (latency bench, 2026-12-26, extracted core, divider and DAC). Ctop is now 35.5 um
-   a side (1.89 pF), in the divider and in the core fixture.
+   5.181 to 5.194 ns (latency bench at ss_cold, 2026-12-26, working tree of commit d986fb3 with the
+   divider and DAC drawn, extracted core, divider and DAC). Ctop is now 35.5 um a side (1.89 pF), in
+   the divider and in the core fixture, and the latency at ss_cold is 5.177 ns (same bench, commit
+   125a034).
 
 Whole front end
 ---------------

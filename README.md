@@ -79,109 +79,113 @@ whole chip, which a block this size can't meet alone, and the chip's fill does.
 
 ## Results
 
-The figures below are from the `signoff run` that `make test` made in the clean-clone CI run of
-2026-12-26 at commit da1d500 (the comparator step). The commits of 2026-12-25 and 2026-12-26 after
-dfda905 were lost before they landed; their work was recommitted as da1d500, and a figure that
-names one of them says so. Every bench that holds the core simulates its layout
-as extracted by Magic (capacitance only); the divider, bias, V-to-I converter, detector and DAC are
-simulated from their schematics, and the logic either in Icarus through d_cosim or, in the power
-bench, as the kit's transistor-level cells. signoff's own table marks every row "on the schematic"
-because the other blocks are, while its netlist of the core is the extracted one. Both
-configurations ended SIGNOFF PASS: the front end's with its planted faults caught, and the core's
-with DRC, LVS, extraction and comp_delay at every corner. The rule counts LU.b and wide-metal
-spacing are not signoff's: `make rules` measures them on the core's GDS and fails on any count above
-zero, and printed 0 and 0 in the same run. The datasheet's table (`doc/datasheet_rows.rst`, made by
-`tools/datasheet.py` from that run) lists every row.
+The figures below are from the `signoff run` that `make test` made in the clean-clone CI run of 2026-12-26 at commit 49d4ca1.
+Every bench that holds the core, the divider or the DAC simulates its layout as extracted by Magic
+(capacitance only); the bias, V-to-I converter and detector are simulated from their schematics,
+and the logic either in Icarus through d_cosim or, in the power bench, as the kit's
+transistor-level cells. signoff's own table marks every row "on the schematic" because some blocks
+are, while its netlists of the drawn blocks are the extracted ones; the datasheet's table names the
+extracted blocks of each row. The configurations of the core, the divider and the DAC ended SIGNOFF
+PASS with DRC, LVS, extraction and their own rows at every corner, and with the planted layout
+faults of the core and the DAC caught by LVS. The front end's configuration met all 35 rows in that
+run but ended SIGNOFF FAIL, because the planted Rvi fault's patch no longer applied to the unit
+length on the drawing grid; the patch was mended in the next commit, and the run of the last CI in
+this section gives the faults. The rule counts LU.b and wide-metal spacing are not signoff's:
+`make rules` measures them on every drawn GDS and fails on any count above zero, and printed 0 and
+0 for each block in the same run. The datasheet's tables (`doc/datasheet_rows.rst` and
+`doc/datasheet_supply.rst`, made by `tools/datasheet.py` from that run) list every row and the
+supply at each corner.
 
 | row | limit | figure | worst corner | source | status |
 |---|---|---|---|---|---|
-| comp_delay, 2 mV beyond the core's own trip point, slower polarity | <= 1.5 ns | 1.053 ns (0.677 to 1.053) | ss_cold | extracted core | met |
+| comp_delay, 2 mV beyond the core's own trip point, slower polarity | <= 1.5 ns | 1.052 ns (0.677 to 1.052) | ss_cold | extracted core | met |
 | offset_sigma, 40 samples a corner | <= 3 mV | 2.03 mV (tt 1.63, ss_cold 1.61) | ff_hot | extracted core | met |
-| trip_error, every code | within +-3 mV | -0.5 to -0.3 mV | ff_hot | extracted core | met |
-| cm_shift, codes 0 and 15, 0.9 to 1.3 V | <= 2 mV | 0.3 mV | tt | extracted core | met |
-| test_readout, 52.5 mV in test mode | code 5 to 7 | 6 at every corner | | extracted core, logic in Icarus | met |
-| power, vdd and both sense pins, idle logic on transistors | <= 250 uW | 222.1 uW | tt | extracted core | met |
-| model_agreement, 16 codes | <= 1 mV | 0.075 mV | tt | model against extracted core | met |
-| trips_all_codes | 16 | 16 | tt | extracted core | met |
-| flag_latency, worst step time bisected to 10 ps | <= 6 ns | 5.18 ns (4.59 to 5.18) | ss_cold | extracted core | met |
-| vtoi_phase_margin | >= 45 deg | 65.9 deg | ff_hot | schematic | met |
-| startup, reference current to 1 % | <= 10 us | 2.34 us | ss_cold | schematic | met |
+| trip_error, every code | within +-3 mV | -0.5 to -0.3 mV | ff_hot | extracted core, divider and DAC | met |
+| cm_shift, codes 0 and 15, 0.9 to 1.3 V | <= 2 mV | 0.3 mV | tt | extracted core, divider and DAC | met |
+| test_readout, 52.5 mV in test mode | code 5 to 7 | 6 at every corner | | extracted core, divider and DAC, logic in Icarus | met |
+| power, vdd and both sense pins, idle logic on transistors | <= 250 uW | 222.1 uW (vdd 165.3, sense pins 56.8) | tt | extracted core, divider and DAC | met |
+| model_agreement, 16 codes | <= 1 mV | 0.080 mV | tt | model against extracted core, divider and DAC | met |
+| trips_all_codes | 16 | 16 | tt | extracted core, divider and DAC | met |
+| flag_latency, worst step time bisected to 10 ps | <= 6 ns | 5.18 ns (4.59 to 5.18) | ss_cold | extracted core, divider and DAC | met |
+| vtoi_phase_margin | >= 45 deg | 65.9 deg | ff_hot | extracted divider and DAC as its load | met |
+| startup, reference current to 1 % | <= 10 us | 2.34 us | ss_cold | extracted divider and DAC | met |
 | seq_bench, seq_reset | 0 | 0 failures, 0 unknown outputs | | Icarus | met |
 | seq_route, seq_setup, seq_hold, 5 % derate | 0, >= 0, >= 0 | 0 violations, 1.096 ns, 0.118 ns | slow and fast | OpenROAD flow | met |
 | offset_sigma_stretch | <= 1.5 mV | 2.03 mV (tt 1.63, ss_cold 1.61) | ff_hot | extracted core | missed (stretch goal) |
-| comp_delay_stretch, 1 mV overdrive | <= 0.8 ns | 1.095 ns (0.709 to 1.095) | ss_cold | extracted core | missed (stretch goal) |
-| test_readout_late, test raised before ready (project's own) | code 5 to 7 | 6 | tt | extracted core, logic in Icarus | met |
-| powerup_quiet, 91 mV at code 15 from a supply ramp (project's own) | no flag | no flag at any corner | | extracted core, logic in Icarus | met |
-| brownout_quiet, brownout_blind, brownout_flag (project's own) | no flag at 0.5x; none until ready, then high at 1.5x | met | tt | extracted core, logic in Icarus | met |
-| warm_reset_flag (project's own) | <= 534 ns | 524.6 ns | tt | extracted core, logic in Icarus | met |
-| ready_cover, ready_cover_restart (project's own) | <= 508 ns | 493.3 ns, 147.1 ns | ff_hot, tt | schematic | met |
-| detector_ratio, copy of Iref through 11 Ru against 1.1 VREF (project's own) | <= 0.5 % | 0.155 % | ff_hot | schematic | met |
-| power split (printed beside the row) | | vdd 165.3 uW, sense pins 56.8 uW | tt | extracted core | |
-| core: DRC in the kit's KLayout deck, LVS | 0, match | 0, match | | layout | met |
-| core: lub_violations, wide_space_violations (project's own, `make rules`) | 0 | 0, 0 | | layout | met |
+| comp_delay_stretch, 1 mV overdrive | <= 0.8 ns | 1.094 ns (0.709 to 1.094) | ss_cold | extracted core | missed (stretch goal) |
+| test_readout_late, test raised before ready (project's own) | code 5 to 7 | 6 | tt | extracted core, divider and DAC, logic in Icarus | met |
+| powerup_quiet, 91 mV at code 15 from a supply ramp (project's own) | no flag | no flag at any corner | | extracted core, divider and DAC, logic in Icarus | met |
+| brownout_quiet, brownout_blind, brownout_flag (project's own) | no flag at 0.5x; none until ready, then high at 1.5x | met | tt | extracted core, divider and DAC, logic in Icarus | met |
+| warm_reset_flag (project's own) | <= 534 ns | 524.6 ns | tt | extracted core, divider and DAC, logic in Icarus | met |
+| ready_cover, ready_cover_restart (project's own) | <= 508 ns | 493.6 ns, 147.7 ns | ff_hot, tt | extracted divider and DAC | met |
+| detector_ratio, copy of Iref through 11 Ru against 1.1 VREF (project's own) | <= 0.5 % | 0.156 % | ff_hot | extracted divider and DAC | met |
+| supply_current, vdd with the idle logic (project's own) | <= 250 uA | 195.1 uA (tt 137.8, ss_cold 112.6) | ff_hot | extracted core, divider and DAC | met |
+| sense_current, sensep dc at code 15 (project's own) | <= 40 uA | 36.3 uA (tt 28.9, ss_cold 22.4) | ff_hot | extracted core, divider and DAC | met |
+| divider_match, inp against inn through a common-mode step (divider's own) | <= 100 uV | 25.5 uV | ff_hot | extracted divider | met |
+| dac_unit_shift, dac_leakage, dac_inn_current (DAC's own) | <= 0.5 %, 10 nA, 10 nA | 0.128 %, 0.99 nA, 0.33 nA | ff_hot, ss_cold, ff_hot | extracted DAC | met |
+| core, divider, DAC: DRC in the kit's KLayout deck, LVS | 0, match | 0, match | | layout | met |
+| core, divider, DAC: lub_violations, wide_space_violations (project's own, `make rules`) | 0 | 0, 0 each | | layout | met |
+
+Supply power at the other corners, outside the row: 156.9 uW at ss_cold (vdd 121.6, sense pins
+35.4) and 343.3 uW at ff_hot (vdd 257.6, sense pins 85.7), mostly leakage at 125 C. A resistance
+mismatch between the Kelvin traces adds up to 36.3 uV per ohm at the shunt (sensep's current at code
+15, ff_hot).
 
 Both stretch rows stay on the pending list after four recorded attempts each, with the analysis of
 their limits (`doc/attempts/`). A comparator whose reset pair stood on a raised rppd foot met the
 delay stretch row on its extracted layout (0.714 ns at 1 mV at ss_cold, 0.796 ns at ss_hot_low,
-a commit of 2026-12-26 lost before it landed), but it decided with about 0.15 mV of hysteresis at ss_cold and 1.3 V common mode
-and was withdrawn. The offset stretch row needs about 50 uW more in the comparator, against the
-15 uW that the power row leaves. `make crossings` gives each block's shortest bench at seven
-crossings of the ranges (`doc/crossings.rst`, run of 2026-12-26 on a commit of 2026-12-26 lost before it landed): the 1 mV delay
-is slowest at ss_hot_low, 1.23 ns.
+a commit of 2026-12-26 lost before it landed), but it decided with about 0.15 mV of hysteresis at
+ss_cold and 1.3 V common mode and was withdrawn. The offset stretch row needs about 50 uW more in
+the comparator, against the 15 uW that the power row leaves. `make crossings` gives each block's
+shortest bench at seven crossings of the ranges (`doc/crossings.rst`, run of 2026-12-26 on a commit
+of 2026-12-26 lost before it landed, with only the core drawn): the 1 mV delay is slowest at
+ss_hot_low, 1.23 ns.
 
 The model (`gibrel/model.py`) puts each code's trip point at (4 + code) x VREF / 100 plus the
 comparator's offset and its common-mode slope, the DAC's gain and unit errors, the divider's
 mismatch times the common mode, and noise. Its parameters come from block runs that the model bench
-makes at the run's corner. The noise is an estimate from .noise (ngspice has no periodic noise
-analysis): 281 uV rms at the shunt at code 15 at tt. The model's trip probability against the shunt
-voltage and its trip-error yield across dies are plotted in the datasheet. Untrimmed, 72.9 % of dies
-lie within +-3 mV at every code, with the comparator offset sigma that comp_offset measured at tt in
-the same run (1.63 mV, times 3/2 at the shunt), which dominates the figure.
+makes at the run's corner, on the extracted divider and DAC, with a DAC sink's gm/Id from a
+schematic unit. The noise is an estimate (ngspice has no periodic noise analysis): the divided nodes
+from .noise (113 uV rms at the shunt), and from the comparator's transient the input pair (256 uV),
+the precharge kT/C of fn and fp (72 uV) and the second stage (66 uV), 296 uV in all at code 15 at tt.
+The model's trip probability against the shunt voltage and its trip-error yield across dies are
+plotted in the datasheet. Untrimmed, 72.7 % of dies lie within +-3 mV at every code, with the
+comparator offset sigma that comp_offset measured at tt in the same run (1.63 mV, times 3/2 at the
+shunt), which dominates the figure.
 
-Four planted faults were caught in the same run: the DAC weight swap by trips_all_codes, one
-mistyped Rvi unit by the project's own detector_ratio row (3.3 % against 0.5 % at ss_cold),
-the 2-of-4 vote in the sequencer by seq_bench, and the swapped gate order of one quad row by the
-core's LVS.
-
-The whole `.ci/run` of that run exited 0 in 27.3 min wall on 8 cores, which other work shared, and
-`make run` on a fresh clone of commit da1d500 with an empty HOME set itself up and printed the 16 trip
-points (-0.4 to -0.2 mV of error) in 129 s, its Python environment included. The longest runs are the
-read-out benches. Their time, and that of the other whole-circuit benches with the logic, is the
-elapsed time of each run in the clean-clone CI run of 2026-12-25 at commit a679fe9, each on one core
-with the other runs side by side; the ss_cold column of the benches that the rows judge at tt alone
-is the user time of `signoff sim signoff/gibrel.toml BENCH --corner ss_cold`, five runs side by
-side, on 2026-12-25 at commit 995f1d0. The circuits of these runs are those of
-the present commit, except the compensation cmim (1.82 pF, formerly 2.01 pF).
+The whole `.ci/run` of that run took 27.1 min wall on 8 cores with nothing else running. The
+configurations run side by side, and the front end's dominates: its rows' runs took 23.8 min and its
+faults 2.5 min. The longest runs are the read-out benches. The table gives the elapsed time of each
+whole-circuit run with the logic in that run, each on one core with the other runs side by side,
+and, in the ss_cold column of the benches that the rows judge at tt alone, the user time of
+`signoff sim signoff/gibrel.toml BENCH --corner ss_cold -j 1`, five to seven runs side by side, on 2026-12-26
+on the circuits of commit 125a034 (the brown-out case with the shunt at 1.5 times the threshold with
+the 1 Tohm rshunt of commit 49d4ca1, which it needs at ss_cold).
 
 | bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| readout | 829 s | 804 s | 882 s |
-| readout_late | 819 s | 771 s | |
-| powerup | 180 s | 202 s | 182 s |
-| brownout, brownout_high | 344 s, 342 s | 372 s, 364 s | |
-| warm_reset | 235 s | 224 s | |
-| power (idle logic on transistors) | 227 s | not measured: stopped after 20 min in its transient | |
-| model (two ngspice runs side by side) | 174 s | | |
+| readout | 900 s | 874 s | 943 s |
+| readout_late | 893 s | 879 s | |
+| powerup | 197 s | 212 s | 193 s |
+| brownout, brownout_high | 375 s, 364 s | 442 s, 423 s | |
+| warm_reset | 258 s | 251 s | |
+| power (idle logic on transistors) | 211 s | 198 s | 190 s |
+| model (two ngspice runs side by side) | 199 s | | |
 
-The power bench at ss_cold (1,900 transistors of idle logic with the front end) was still in its
-transient after 20 min of CPU and was stopped. The power row is judged at tt only, where the run
-takes under 4 min, so CI does not run it at ss_cold; why the slow corner runs so slowly has not been
-looked into.
-
-CPU time of the other benches at ss_cold, measured on 2026-12-25 at commit 4c03baa as the user time of
-`signoff sim signoff/gibrel.toml BENCH --corner ss_cold -j 1` with the extracted core:
+CPU time of the other benches at ss_cold, as the user time of `signoff sim signoff/gibrel.toml BENCH
+--corner ss_cold -j 1` in the same runs:
 
 | bench | CPU at ss_cold | budget at one corner |
 |---|---|---|
-| comp_delay | 18 s (before the 5 and 10 mV points were added) | < 30 s |
-| comp_offset | 11.6 s a sample | < 15 s a sample |
-| trip | 183 s | < 6 min |
-| cm_shift | 71 s | < 2 min |
-| response | 126 s | < 3 min |
-| latency | 104 s | < 3 min |
-| vtoi_loop | 3.2 s | < 10 s |
-| startup | 16 s | < 1 min |
-| dac_unit | 4.0 s | project's own bench, no budget |
+| comp_delay | 20 s | < 30 s |
+| comp_offset | 9.5 s a sample | < 15 s a sample |
+| trip | 236 s | < 6 min |
+| cm_shift | 75 s | < 2 min |
+| response | 169 s | < 3 min |
+| latency | 135 s | < 3 min |
+| vtoi_loop | 2.8 s | < 10 s |
+| startup | 14 s | < 1 min |
+| dac_unit | 4.6 s | project's own bench, no budget |
 
 ## Use
 
