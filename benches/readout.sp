@@ -14,7 +14,9 @@ let code = 3
 
 let half = supply / 2
 stop when v(ready) > $&half
-tran 20p 4u
+* a 50 ps ceiling on the time step rather than the 20 ps print step: the read-out is decided at
+* the clock edges, where the edges' own breakpoints and the error control set the step
+tran 20p 4u 0 50p
 let test_at = time[length(time) - 1] + 0.2n
 let test_top = test_at + 0.1n
 let test_ns = test_at * 1e9

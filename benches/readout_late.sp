@@ -16,7 +16,9 @@ let code = 3
 alter @vtest[pwl] = [ 0 0 20n 0 20.1n $&supply ]
 let half = supply / 2
 stop when v(done) > $&half
-tran 20p 4u
+* a 50 ps ceiling on the time step rather than the 20 ps print step: the read-out is decided at
+* the clock edges, where the edges' own breakpoints and the error control set the step
+tran 20p 4u 0 50p
 .include $ROOT/benches/harness/readout.ctl
 .endc
 .end

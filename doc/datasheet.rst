@@ -395,7 +395,10 @@ Three analog blocks are drawn, each by a short script from the kit's device PCel
 drawing helpers (``layout/``). Each must be free of DRC errors in the kit's KLayout deck and match its
 schematic in LVS in its own configuration, and every bench that holds it simulates its netlist as
 extracted by Magic (capacitance only). Substrate ties lie within 20 um of every N+ area outside a
-well, and every port is labelled on metal in the block's top cell.
+well, and every port is labelled on metal in the block's top cell. signoff runs neither the antenna
+nor the density rules on the analog blocks. The kit's KLayout antenna deck was run by hand on the
+DAC while it was drawn, and its gate buses were moved to Metal4 to meet the drivers' drains (design
+notes); the density rules are left to the chip's fill.
 
 .. list-table::
    :header-rows: 1

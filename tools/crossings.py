@@ -54,7 +54,7 @@ def table(config, results):
     return lines, missing
 
 
-def write(lines, missing, corners):
+def write(lines, missing, corners, extracted):
     header = ["bench", "crossing", "figure", "limit", "status"]
     widths = [max(len(str(line[k])) for line in lines + [header]) for k in range(len(header))]
     rule = "  ".join("=" * width for width in widths)
@@ -70,7 +70,7 @@ Crossings
 
 Each block's shortest bench was run once, outside CI, at corners of the project's own that cross
 the specification's ranges, by ``make crossings`` (the configuration crossings/crossings.toml,
-schematic netlists, with the core extracted from its layout). The status of each row is the one
+schematic netlists, with {extracted}). The status of each row is the one
 in signoff's table for that crossing. The figures below are from the run of {datetime.date.today()}
 on commit {commit()}.
 
@@ -81,6 +81,15 @@ on commit {commit()}.
     if missing:
         text += "\nRows with no figure: " + ", ".join(missing) + ".\n"
     OUTPUT.write_text(text)
+
+
+def drawn_text(config):
+    """The cells that the configuration takes from their layouts, in words."""
+    names = [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
+    if not names:
+        return "no cell extracted"
+    listed = names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+    return f"the {listed} extracted from their layouts" if len(names) > 1 else f"the {listed} extracted from its layout"
 
 
 def commit():
@@ -110,7 +119,7 @@ def main():
     lines, missing = table(config, results)
     if not lines:
         sys.exit("crossings: no bench printed a figure")
-    write(lines, missing, [describe(corner) for corner in config["corner"]])
+    write(lines, missing, [describe(corner) for corner in config["corner"]], drawn_text(config))
     print(f"wrote {OUTPUT.relative_to(ROOT)}")
     return 1 if missing else 0
 
