@@ -29,10 +29,11 @@ Compensation sized on the comparator's static capacitance
    static capacitance in reset and while evaluating. Against a slow ramp on one input with the clock
    running, the charge a period gives 40 fF at tt, because the kick charge of each decision is
    returned in the next reset. The node is 0.91 pF, so Ctop (2.01 pF) was 2.2 times it and a step
-   passed 69 % at once instead of 67 %. Ctop is now 1.82 pF (cmim 34.8 um a side), in the divider
-   and in the core fixture. The latency bench printed 5.18 ns at ss_cold on the extracted core
-   (run of 2026-12-26 on a commit of 2026-12-26 lost before it landed), against 5.13 ns with the former Ctop (clean-clone CI run
-   of 2026-12-25, commit a679fe9).
+   passed 69 % at once instead of 67 %. Ctop became 1.82 pF (cmim 34.8 um a side), in the divider
+   and in the core fixture, and later 1.89 pF for the extracted wiring ("Compensation short of the
+   extracted node"). The latency bench printed 5.18 ns at ss_cold on the extracted core (run of
+   2026-12-26 on a commit of 2026-12-26 lost before it landed), against 5.13 ns with the former Ctop
+   (clean-clone CI run of 2026-12-25, commit a679fe9).
 
 Bias and V-to-I converter
 -------------------------
@@ -287,6 +288,13 @@ CI over its 30 minutes
    every row had finished. The second read-out case and the power-up cases now lead the project's
    rows, and the Rvi fault is caught by the detector_ratio row of the 16 s start-up bench, which sees
    the ratio of Rvi to Ru directly. The next runs took 25.0 and 23.9 min.
+
+   With the divider and DAC extracted and the power bench at three corners, a clean-clone run took
+   29.4 min (commit 002e000): the second read-out case still started 9.4 min into the rows and ran
+   16 min, about 20 % longer than with the schematic DAC. The read-out benches had their internal time
+   step held to the 20 ps print step, which ngspice takes as the step ceiling when none is given,
+   although 89 % of their time is the loading of the device models at each point. With a 50 ps
+   ceiling they take 750 s instead of about 900 s at each corner and read the same code 6.
 
 Planted DAC fault outside the trip search
    The first circuit fault planned for the model, one of the four fixed DAC units left out, moves

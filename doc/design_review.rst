@@ -41,8 +41,8 @@ that brings it.
    * - 4
      - The power budget left out the current drawn from the sense pins.
      - serious
-     - Ru = 10 kOhm, and the power figure counts vdd and both sense pins.
-     - power bench prints power_uw with vdd_uw and rail_uw
+     - Ru = 10 kOhm (now 15 kOhm), and the power figure counts vdd and both sense pins.
+     - power bench prints power_uw with vdd_uw, sensep_uw and sensen_uw at every corner
    * - 5
      - DAC output resistance was budgeted four times too low for the common-mode range of INP.
      - moderate

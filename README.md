@@ -79,27 +79,25 @@ whole chip, which a block this size can't meet alone, and the chip's fill does.
 
 ## Results
 
-The figures below are from the `signoff run` that `make test` made in the clean-clone CI run of 2026-12-26 at commit 49d4ca1.
-Every bench that holds the core, the divider or the DAC simulates its layout as extracted by Magic
-(capacitance only); the bias, V-to-I converter and detector are simulated from their schematics,
-and the logic either in Icarus through d_cosim or, in the power bench, as the kit's
-transistor-level cells. signoff's own table marks every row "on the schematic" because some blocks
-are, while its netlists of the drawn blocks are the extracted ones; the datasheet's table names the
-extracted blocks of each row. The configurations of the core, the divider and the DAC ended SIGNOFF
-PASS with DRC, LVS, extraction and their own rows at every corner, and with the planted layout
-faults of the core and the DAC caught by LVS. The front end's configuration met all 35 rows in that
-run but ended SIGNOFF FAIL, because the planted Rvi fault's patch no longer applied to the unit
-length on the drawing grid; the patch was mended in the next commit, and the run of the last CI in
-this section gives the faults. The rule counts LU.b and wide-metal spacing are not signoff's:
-`make rules` measures them on every drawn GDS and fails on any count above zero, and printed 0 and
-0 for each block in the same run. The datasheet's tables (`doc/datasheet_rows.rst` and
-`doc/datasheet_supply.rst`, made by `tools/datasheet.py` from that run) list every row and the
-supply at each corner.
+The figures below are from the `signoff run` that `make test` made in the clean-clone CI run of
+2026-12-26 at commit 78529cd. Every bench that holds the core, the divider or the DAC simulates its
+layout as extracted by Magic (capacitance only); the bias, V-to-I converter and detector are
+simulated from their schematics, and the logic either in Icarus through d_cosim or, in the power
+bench, as the kit's transistor-level cells. signoff's own table marks every row "on the schematic"
+because some blocks are, while its netlists of the drawn blocks are the extracted ones; the
+datasheet's table names the extracted blocks of each row. All four configurations ended SIGNOFF
+PASS: the front end's with its 35 rows met and its three planted faults caught, and those of the
+core, the divider and the DAC with DRC, LVS, extraction and their own rows at every corner, the
+planted layout faults of the core and the DAC caught by LVS. The rule counts LU.b and wide-metal
+spacing are not signoff's: `make rules` measures them on every drawn GDS and fails on any count
+above zero, and printed 0 and 0 for each block in the same run. The datasheet's tables
+(`doc/datasheet_rows.rst` and `doc/datasheet_supply.rst`, made by `tools/datasheet.py` from that
+run) list every row and the supply at each corner.
 
 | row | limit | figure | worst corner | source | status |
 |---|---|---|---|---|---|
 | comp_delay, 2 mV beyond the core's own trip point, slower polarity | <= 1.5 ns | 1.052 ns (0.677 to 1.052) | ss_cold | extracted core | met |
-| offset_sigma, 40 samples a corner | <= 3 mV | 2.03 mV (tt 1.63, ss_cold 1.61) | ff_hot | extracted core | met |
+| offset_sigma, 40 samples a corner | <= 3 mV | 2.04 mV (tt 1.63, ss_cold 1.61) | ff_hot | extracted core | met |
 | trip_error, every code | within +-3 mV | -0.5 to -0.3 mV | ff_hot | extracted core, divider and DAC | met |
 | cm_shift, codes 0 and 15, 0.9 to 1.3 V | <= 2 mV | 0.3 mV | tt | extracted core, divider and DAC | met |
 | test_readout, 52.5 mV in test mode | code 5 to 7 | 6 at every corner | | extracted core, divider and DAC, logic in Icarus | met |
@@ -111,7 +109,7 @@ supply at each corner.
 | startup, reference current to 1 % | <= 10 us | 2.34 us | ss_cold | extracted divider and DAC | met |
 | seq_bench, seq_reset | 0 | 0 failures, 0 unknown outputs | | Icarus | met |
 | seq_route, seq_setup, seq_hold, 5 % derate | 0, >= 0, >= 0 | 0 violations, 1.096 ns, 0.118 ns | slow and fast | OpenROAD flow | met |
-| offset_sigma_stretch | <= 1.5 mV | 2.03 mV (tt 1.63, ss_cold 1.61) | ff_hot | extracted core | missed (stretch goal) |
+| offset_sigma_stretch | <= 1.5 mV | 2.04 mV (tt 1.63, ss_cold 1.61) | ff_hot | extracted core | missed (stretch goal) |
 | comp_delay_stretch, 1 mV overdrive | <= 0.8 ns | 1.094 ns (0.709 to 1.094) | ss_cold | extracted core | missed (stretch goal) |
 | test_readout_late, test raised before ready (project's own) | code 5 to 7 | 6 | tt | extracted core, divider and DAC, logic in Icarus | met |
 | powerup_quiet, 91 mV at code 15 from a supply ramp (project's own) | no flag | no flag at any corner | | extracted core, divider and DAC, logic in Icarus | met |
@@ -137,9 +135,9 @@ delay stretch row on its extracted layout (0.714 ns at 1 mV at ss_cold, 0.796 ns
 a commit of 2026-12-26 lost before it landed), but it decided with about 0.15 mV of hysteresis at
 ss_cold and 1.3 V common mode and was withdrawn. The offset stretch row needs about 50 uW more in
 the comparator, against the 15 uW that the power row leaves. `make crossings` gives each block's
-shortest bench at seven crossings of the ranges (`doc/crossings.rst`, run of 2026-12-26 on a commit
-of 2026-12-26 lost before it landed, with only the core drawn): the 1 mV delay is slowest at
-ss_hot_low, 1.23 ns.
+shortest bench at seven crossings of the ranges (`doc/crossings.rst`, run of 2026-12-26 on commit
+002e000, whose circuits are those of 78529cd, with the core, divider and DAC extracted): every
+binding row is met there, and the 1 mV delay is slowest at ss_hot_low, 1.23 ns.
 
 The model (`gibrel/model.py`) puts each code's trip point at (4 + code) x VREF / 100 plus the
 comparator's offset and its common-mode slope, the DAC's gain and unit errors, the divider's
@@ -153,24 +151,28 @@ plotted in the datasheet. Untrimmed, 72.7 % of dies lie within +-3 mV at every c
 comparator offset sigma that comp_offset measured at tt in the same run (1.63 mV, times 3/2 at the
 shunt), which dominates the figure.
 
-The whole `.ci/run` of that run took 27.1 min wall on 8 cores with nothing else running. The
-configurations run side by side, and the front end's dominates: its rows' runs took 23.8 min and its
-faults 2.5 min. The longest runs are the read-out benches. The table gives the elapsed time of each
-whole-circuit run with the logic in that run, each on one core with the other runs side by side,
-and, in the ss_cold column of the benches that the rows judge at tt alone, the user time of
-`signoff sim signoff/gibrel.toml BENCH --corner ss_cold -j 1`, five to seven runs side by side, on 2026-12-26
-on the circuits of commit 125a034 (the brown-out case with the shunt at 1.5 times the threshold with
-the 1 Tohm rshunt of commit 49d4ca1, which it needs at ss_cold).
+`make run` on a fresh clone of commit 78529cd with an empty HOME set itself up, drew the three
+blocks and printed the 16 trip points (-0.4 to -0.2 mV of error) in 101 s.
+
+The whole `.ci/run` of that run took 25.3 min wall on 8 cores with nothing else running. The
+configurations run side by side, and the front end's dominates: its rows' runs took 21.7 min and
+its faults 2.6 min. The longest runs are the read-out benches. The table gives the elapsed time of
+each whole-circuit run with the logic in that run, each on one core with the other runs side by
+side, and, in the ss_cold column of the benches that the rows judge at tt alone, the user time of
+`signoff sim signoff/gibrel.toml BENCH --corner ss_cold -j 1`, five to seven runs side by side, on
+2026-12-26 on the circuits of commit 125a034 (the brown-out case with the shunt at 1.5 times the
+threshold with the 1 Tohm rshunt of commit 49d4ca1, which it needs at ss_cold; the second read-out
+case before its 50 ps step ceiling of commit 78529cd).
 
 | bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| readout | 900 s | 874 s | 943 s |
-| readout_late | 893 s | 879 s | |
-| powerup | 197 s | 212 s | 193 s |
-| brownout, brownout_high | 375 s, 364 s | 442 s, 423 s | |
-| warm_reset | 258 s | 251 s | |
-| power (idle logic on transistors) | 211 s | 198 s | 190 s |
-| model (two ngspice runs side by side) | 199 s | | |
+| readout | 767 s | 782 s | 778 s |
+| readout_late | 722 s | 879 s | |
+| powerup | 208 s | 222 s | 201 s |
+| brownout, brownout_high | 399 s, 393 s | 442 s, 423 s | |
+| warm_reset | 280 s | 251 s | |
+| power (idle logic on transistors) | 216 s | 195 s | 196 s |
+| model (two ngspice runs side by side) | 202 s | | |
 
 CPU time of the other benches at ss_cold, as the user time of `signoff sim signoff/gibrel.toml BENCH
 --corner ss_cold -j 1` in the same runs:
