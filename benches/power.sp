@@ -21,40 +21,29 @@ xload flag_q flag_qn clk flag vddb vddb 0 sg13g2_dfrbp_1
 
 .control
 set num_threads=1
-* klu rather than sparse 1.3: at ss_cold the stack nodes inside the logic's cells are held by leakage alone,
-* and without rshunt sparse 1.3 pivots round them with a fill-in of almost four times the matrix (250 s for the
-* operating point against 29 s); both find the same node voltages within 1 uV
+* klu rather than sparse 1.3: the stack nodes inside the logic's cells are held by leakage alone, and sparse
+* 1.3 pivots round them with heavy fill-in; at ss_cold it took 250 s for the operating point against 29 s with
+* klu, and at tt, even with the configuration's rshunt, its gmin and source stepping failed
 option klu
 save flag ready refgood sp_src sn_src i(vdd) i(vsp) i(vsn) xlogic.gated_clk
 let half = supply / 2
 
-* dc current of each sense pin at code 15 and code 0; an extra ohm on one kelvin trace shifts the sensed
-* voltage by that pin's current, so the larger current is the error per ohm of trace mismatch; a dc point with
-* the bias at its zero-current state voids the run
-let code = 15
+* dc current of each sense pin at codes 15 and 0; an extra ohm on one kelvin trace shifts the sensed voltage
+* by that pin's current, so the larger current is the error per ohm of trace mismatch; a dc point with the
+* bias at its zero-current state voids the run
+foreach point 15 0
+  let code = $point
 .include $ROOT/benches/harness/set_code.ctl
-op
-let sensep_ua = -i(vsp) * 1e6
-let sensen_ua = -i(vsn) * 1e6
-let trace_uv = (abs(sensep_ua) + abs(sensen_ua) + abs(abs(sensep_ua) - abs(sensen_ua))) / 2
-echo "sensep_code15_ua = $&sensep_ua"
-echo "sensen_code15_ua = $&sensen_ua"
-echo "trace_code15_uv_per_ohm = $&trace_uv"
-if v(refgood) lt half
-  echo "Error: power: the bias rested at zero current in the dc point at code 15"
-end
-
-let code = 0
-.include $ROOT/benches/harness/set_code.ctl
-op
-let sensep_ua = -i(vsp) * 1e6
-let sensen_ua = -i(vsn) * 1e6
-let trace_uv = (abs(sensep_ua) + abs(sensen_ua) + abs(abs(sensep_ua) - abs(sensen_ua))) / 2
-echo "sensep_code0_ua = $&sensep_ua"
-echo "sensen_code0_ua = $&sensen_ua"
-echo "trace_code0_uv_per_ohm = $&trace_uv"
-if v(refgood) lt half
-  echo "Error: power: the bias rested at zero current in the dc point at code 0"
+  op
+  let sensep_ua = -i(vsp) * 1e6
+  let sensen_ua = -i(vsn) * 1e6
+  let trace_uv = (abs(sensep_ua) + abs(sensen_ua) + abs(abs(sensep_ua) - abs(sensen_ua))) / 2
+  echo "sensep_code{$point}_ua = $&sensep_ua"
+  echo "sensen_code{$point}_ua = $&sensen_ua"
+  echo "trace_code{$point}_uv_per_ohm = $&trace_uv"
+  if v(refgood) lt half
+    echo "Error: power: the bias rested at zero current in the dc point at code $point"
+  end
 end
 
 * code 8 (60 mV); the shunt alternates between 50 and 70 mV between clock edges

@@ -244,7 +244,9 @@ Power run at ss_cold stuck in its operating point
    entries, so each factorisation of the dynamic gmin stepping took about 60 s instead of 0.4 s at tt.
    The .ic lines were not the cause: without them the operating point took as long. The bench now
    runs with KLU, which takes 29 s for the whole operating point and finds the same node voltages
-   within 1 uV, and the whole run takes about 200 s at each corner.
+   within 1 uV, and the whole run takes about 200 s at each corner. With the 1 Tohm rshunt that every
+   run now carries, sparse 1.3 finished the ss_cold run in 245 s, but at tt its gmin and source
+   stepping failed and the run fell back to a transient operating point, so the bench keeps KLU.
 
 XSPICE devices cut trtol to 1
    With any XSPICE device in the circuit, ngspice cuts trtol from 7 to 1. 300 ns of the read-out bench

@@ -1,4 +1,5 @@
 import json
+import math
 import os
 import re
 import subprocess
@@ -113,7 +114,7 @@ class Drawing:
         for name in self.devices:
             self.cells[name] = gdstk.read_gds(folder / f"{name}.gds").cells[0]
         for name, origin, rotation in self.placed:
-            self.top.add(gdstk.Reference(self.cells[name], origin, rotation=rotation * 3.141592653589793 / 180))
+            self.top.add(gdstk.Reference(self.cells[name], origin, rotation=math.radians(rotation)))
 
         library = gdstk.Library("gibrel", unit=1e-6, precision=1e-9)
         library.add(self.top, *self.cells.values())

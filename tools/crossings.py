@@ -8,6 +8,8 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from datasheet import in_words
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "crossings/crossings.toml"
 OUTPUT = ROOT / "doc" / "crossings.rst"
@@ -88,8 +90,7 @@ def drawn_text(config):
     names = [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
     if not names:
         return "no cell extracted"
-    listed = names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
-    return f"the {listed} extracted from their layouts" if len(names) > 1 else f"the {listed} extracted from its layout"
+    return f"the {in_words(names)} extracted from " + ("their layouts" if len(names) > 1 else "its layout")
 
 
 def commit():

@@ -126,12 +126,14 @@ def extracted_in(log, drawn):
     return {cell for cell in drawn if any(line.startswith(f"* {cell}, extracted by") for line in lines)}
 
 
+def in_words(names):
+    """core; core and dac; core, divider and dac."""
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+
+
 def extracted_label(cells, drawn):
     names = [cell for cell in drawn if cell in cells]
-    if not names:
-        return "schematic"
-    listed = names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
-    return "extracted " + listed
+    return "extracted " + in_words(names) if names else "schematic"
 
 
 def deck_holds(deck, drawn, seen=None):
