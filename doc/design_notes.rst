@@ -156,6 +156,11 @@ Divided nodes loaded unequally
    working tree of commit d986fb3 with the divider drawn, extracted layout). With Ctop at 1.89 pF it
    is 25.5 uV at ff_hot (same row, commit 125a034).
 
+Larger compensation cmim too close to the node strap
+   Growing the compensation cmims from 34.8 to 35.5 um a side left 1.41 um of TopMetal1 between each
+   one's plate and the node strap above it, under the 1.64 um of TM1.b. The strap's junction now sits
+   0.25 um higher, and the divider passes DRC again.
+
 DAC array loaded INP with its supply bus
    The first floor plan of the DAC, a 7 x 5 core of units, was 243 x 46 um and put 50 fF of wiring
    on inp, 34 fF of it to a vdd bus 0.26 um away. The vdd bus now keeps 1 um from the inp bus and
@@ -298,6 +303,11 @@ CI over its 30 minutes
    although 89 % of their time is the loading of the device models at each point. With a 50 ps
    ceiling they take 750 s instead of about 900 s at each corner and read the same code 6.
 
+Planted Rvi fault stopped applying
+   Moving every unit resistor to 115.805 um changed the lines that the planted Rvi fault patches, so
+   the front end's faults check failed with a rejected hunk in the clean-clone run of commit 49d4ca1.
+   The patch now names the new length, and the fault is caught again.
+
 Planted DAC fault outside the trip search
    The first circuit fault planned for the model, one of the four fixed DAC units left out, moves
    every trip point by 5 mV, but the trip search looks only 4 mV either side of the threshold, so the
@@ -314,6 +324,17 @@ Brown-out run stopped on nets with no dc path
    the DAC's dummy cascodes. The front end's runs now give every node 1 Tohm to ground (rshunt), and
    the run reaches its end at ss_cold (brown-out bench, 2026-12-26, working tree of commit 125a034,
    extracted core, divider and DAC, 423 s of CPU).
+
+Stage 2 window of the noise estimate never closed
+   The comparator's noise run sits at the trip point, where the outputs stay metastable near 0.64 V
+   for over a nanosecond at tt, so a stage 2 window that ended when the outputs were half a supply
+   apart found no end. The window now ends when the outputs' mean reaches a third of the supply, where
+   the latch takes over.
+
+Datasheet source named every drawn block
+   With the divider drawn, the datasheet's generator marked every row "extracted core and divider",
+   the comparator rows too, because it listed every drawn cell of the configuration. It now names
+   the drawn cells that each row's run holds as extracted.
 
 Comparison operators in ngspice control scripts
    In a .control block, ``>`` and ``<`` redirect output and input, so ``let hit = a > b`` wrote a

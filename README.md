@@ -156,7 +156,10 @@ blocks and printed the 16 trip points (-0.4 to -0.2 mV of error) in 101 s.
 
 The whole `.ci/run` of that run took 25.3 min wall on 8 cores with nothing else running. The
 configurations run side by side, and the front end's dominates: its rows' runs took 21.7 min and
-its faults 2.6 min. The longest runs are the read-out benches. The table gives the elapsed time of
+its faults 2.6 min. The clean-clone run at commit 3fb9040, which only regrouped the power bench's dc
+points and tidied two tools, exited 0 in 26.8 min with every configuration at SIGNOFF PASS, and
+`make run` on a fresh clone of it printed the 16 trip points in 113 s. The longest runs are the
+read-out benches. The table gives the elapsed time of
 each whole-circuit run with the logic in that run, each on one core with the other runs side by
 side, and, in the ss_cold column of the benches that the rows judge at tt alone, the user time of
 `signoff sim signoff/gibrel.toml BENCH --corner ss_cold -j 1`, five to seven runs side by side, on
