@@ -5,7 +5,7 @@ Gibrel brown-out with the shunt at 1.5 times the code 15 threshold: vdd dips to 
 
 .control
 set num_threads=1
-save flag ready
+save flag ready refgood vdd
 let shunt_level = 1.5
 .include $ROOT/benches/harness/brownout.ctl
 

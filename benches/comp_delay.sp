@@ -11,6 +11,8 @@ xflop q qn clk flag vdd vdd vss sg13g2_dfrbp_1
 set num_threads=1
 save v(clk) v(xdut.outp) v(xdut.outn)
 let half = supply/2
+let first_edge = 1.025n
+let clock_period = 4n
 
 * trip point by bisection on the third clock edge, decision read 1.5 ns after it at the end of the run
 let low = -0.01
@@ -20,6 +22,7 @@ while step lt 9
   let middle = (low + high)/2
   alter vdiff dc = $&middle
   tran 20p 10.5n
+.include $ROOT/benches/harness/clock_edges.ctl
   let last = length(time) - 1
   if v(xdut.outp)[last] gt v(xdut.outn)[last]
     let high = middle
@@ -47,6 +50,7 @@ while index lt 8
   let input = trip + overdrive[index]
   alter vdiff dc = $&input
   tran 20p 10.5n
+.include $ROOT/benches/harness/clock_edges.ctl
   let clockedge = 0
   meas tran clockedge when v(clk)=$&half rise=3 > /dev/null
   let crossing = 0

@@ -1,4 +1,4 @@
-comp_offset: comparator input offset from a coarse and a fine input staircase
+comp_offset: comparator input offset from a coarse, a middle and a fine input ramp
 
 .include $ROOT/benches/harness/core_fixture.sp
 
@@ -15,28 +15,41 @@ xload flagb flag vdd vss sg13g2_inv_1
 set num_threads=1
 save v(diff) v(inp) v(inn) v(xdut.outp) v(xdut.outn)
 shell rm -f record.txt
+let first_edge = 1.025n
+let clock_period = 4n
 
-* pass 0: 1.5 mV a period across +-11 mV; pass 1: 0.085 mV a period across the coarse crossing
-let start = vector(2)
-let step = vector(2)
-let edges = vector(2)
-let start[0] = -0.01275
-let step[0] = 0.0015
-let edges[0] = 16
-let step[1] = 0.000085
-let edges[1] = 32
-let low = 0
-let nodes = vector(17)
-let applied = vector(17)
+* pass 0: 3 mV a period across +-13.5 mV; passes 1 and 2: 0.5 and 0.085 mV a period, each from its
+* margin under the last low decision of the pass before; only pass 2 goes to the record
+let start = vector(3)
+let step = vector(3)
+let edges = vector(3)
+let margin = vector(3)
+let start[0] = -0.0165
+let step[0] = 0.003
+let edges[0] = 10
+let step[1] = 0.0005
+let edges[1] = 12
+let margin[1] = 0.0005
+let step[2] = 0.000085
+let edges[2] = 16
+let margin[2] = 0.0003
+let below = 0
 let pass = 0
-while pass lt 2
+while pass lt 3
+  * each pass is placed by the source, since the divider's mismatch offsets the nodes from it. a ramp
+  * crosses early by a quarter of its step or so, so each pass reaches 1.5 steps of the pass before
+  * above that decision
+  if pass gt 0
+    let start[pass] = below - margin[pass] - step[pass]
+  end
   let value = start[pass]
   alter vstart dc = $&value
   let value = step[pass]
   alter vstep dc = $&value
   let stop = edges[pass]*4n + 2.6n
   tran 100p $&stop
-  echo "# pass $&pass" >> record.txt
+.include $ROOT/benches/harness/clock_edges.ctl
+  let below = start[pass]
   let edge = 1
   while edge le edges[pass]
     let before = edge*4n + 0.95n
@@ -56,20 +69,15 @@ while pass lt 2
     if sp gt sn
       let d = 1
     else
-      let low = x
+      let below = source
     end
-    echo "$&x $&d" >> record.txt
-    if pass eq 0
-      let nodes[edge] = x
-      let applied[edge] = source
+    if pass eq 2
+      echo "$&x $&d" >> record.txt
     end
     let edge = edge + 1
   end
+  echo "pass $&pass: last low decision at $&below V of source"
   destroy all
-  * kickback scales the node difference against the source one, and the ramp lags at the nodes:
-  * place the fine pass by the node value, converted back through the ramp's own gain
-  let gain = (nodes[15] - nodes[4])/(applied[15] - applied[4])
-  let start[1] = (low - 0.0004)/gain + 0.0001
   let pass = pass + 1
 end
 .endc

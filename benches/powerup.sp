@@ -41,5 +41,8 @@ if finished
 else
   echo "Error: power-up: ready did not rise"
 end
+let first_edge = 0.45n
+let clock_period = 100n
+.include $ROOT/benches/harness/clock_edges.ctl
 .endc
 .end

@@ -12,7 +12,11 @@ alter @vshunt[pwl] = [ 0 32.5e-3 1 32.5e-3 ]
 let code = 3
 .include $ROOT/benches/harness/set_code.ctl
 
-* test rises at 20 ns, 10 ns after rst_n and about 500 ns before ready
+* the ready count runs ahead of the ip's clock until 120.9 ns, about 20 edges before its end, so ready rises
+* on the ip's clock; test rises at 20 ns, 10 ns after rst_n, and sees code 15 held until ready
+let clock_period = 4n
+let forward_end = 120.9n
+.include $ROOT/benches/harness/forward.ctl
 alter @vtest[pwl] = [ 0 0 20n 0 20.1n $&supply ]
 let half = supply / 2
 stop when v(done) > $&half
@@ -20,5 +24,7 @@ stop when v(done) > $&half
 * the clock edges, where the edges' own breakpoints and the error control set the step
 tran 20p 4u 0 50p
 .include $ROOT/benches/harness/readout.ctl
+let first_edge = clock_delay + 50p
+.include $ROOT/benches/harness/clock_edges.ctl
 .endc
 .end

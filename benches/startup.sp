@@ -14,6 +14,21 @@ xvtoi vdd 0 vref vbn vcp iref_out icas idet vtoi
 xrefgood vdd 0 vref vbn idet good refgood
 vprobe iref_out iref 0
 
+* iref target: vref over a bench copy of rvi (ten ru units) at the run's own corner and temperature.
+* Against iref's own last value, a bias that never starts would settle at its leakage
+etarget target_src 0 vref_src 0 1
+vtarget target_src target 0
+xrvi1 target rvi1 0 rppd w=2u l=115.805u
+xrvi2 rvi1 rvi2 0 rppd w=2u l=115.805u
+xrvi3 rvi2 rvi3 0 rppd w=2u l=115.805u
+xrvi4 rvi3 rvi4 0 rppd w=2u l=115.805u
+xrvi5 rvi4 rvi5 0 rppd w=2u l=115.805u
+xrvi6 rvi5 rvi6 0 rppd w=2u l=115.805u
+xrvi7 rvi6 rvi7 0 rppd w=2u l=115.805u
+xrvi8 rvi7 rvi8 0 rppd w=2u l=115.805u
+xrvi9 rvi8 rvi9 0 rppd w=2u l=115.805u
+xrvi10 rvi9 0 0 rppd w=2u l=115.805u
+
 * dac at code 0, inp and inn from the dividers at the sense common mode
 vc0 c0_src 0 dc 0
 vc1 c1_src 0 dc 0
@@ -38,19 +53,22 @@ shold vbn 0 hold 0 holdswitch
 
 .control
 set num_threads=1
-save i(vprobe) i(vbiasprobe) v(xvtoi.fb) v(vbn) v(good) v(idet) v(vref)
+save i(vprobe) i(vtarget) i(vbiasprobe) v(xvtoi.fb) v(vbn) v(good) v(idet) v(vref)
 
 * run 1: supply ramp, every node at 0 V
 tran 10n 20u uic
 let iref = i(vprobe)
-let final = iref[length(iref) - 1]
-let deviation = abs(iref/final - 1)
+let itarget = i(vtarget)
+let target = itarget[length(itarget) - 1]
+let deviation = abs(iref/target - 1)
 let settle = vecmax(time*(deviation gt 0.01))
 let fb = v(xvtoi.fb)
 let fb_error_pct = 100*abs(fb[length(fb) - 1]/0.5 - 1)
 let ibias = i(vbiasprobe)
 let ibias_ramp = ibias[length(ibias) - 1]
 let settle_us = settle*1e6
+let iref_end_pct = 100*(iref[length(iref) - 1]/target - 1)
+echo "iref ends $&iref_end_pct % from vref over rvi"
 echo "settle_us = $&settle_us"
 echo "fb_error_pct = $&fb_error_pct"
 
@@ -80,12 +98,16 @@ let vbn = v(vbn)
 let held_mv = vbn[0]*1000
 echo "vbn held at $&held_mv mV until 100 ns"
 let iref = i(vprobe)
-let final = iref[length(iref) - 1]
-let deviation = abs(iref/final - 1)
+let itarget = i(vtarget)
+let target = itarget[length(itarget) - 1]
+let deviation = abs(iref/target - 1)
 let iref_settle = vecmax(time*(deviation gt 0.01))
+
+* the bias has no target outside itself, so its settling is taken against the end of the supply-ramp
+* run, which the restart cannot move
 let ibias = i(vbiasprobe)
 let ibias_end = ibias[length(ibias) - 1]
-let deviation = abs(ibias/ibias_end - 1)
+let deviation = abs(ibias/$bias_ramp - 1)
 let bias_settle = vecmax(time*(deviation gt 0.01))
 let fb = v(xvtoi.fb)
 let fb_error_pct = 100*abs(fb[length(fb) - 1]/0.5 - 1)

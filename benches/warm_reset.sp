@@ -26,5 +26,8 @@ if caught
 else
   echo "Error: warm reset: no flag 688 ns after the step"
 end
+let first_edge = 0.45n
+let clock_period = 4n
+.include $ROOT/benches/harness/clock_edges.ctl
 .endc
 .end

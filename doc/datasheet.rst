@@ -305,9 +305,11 @@ successive decisions differ with the probability shown in the trip probability p
 A step of the shunt voltage across the threshold is decided at the first rising edge after it and
 reaches flag after the comparator's delay. The worst case is a step that lands just after the
 comparator's aperture at one edge, which only the next edge decides (row flag_latency). A change of
-code moves INP with the time constant of the divided node, 27.2 ns (Ru in parallel with 2 Ru, 10
-kOhm, on the node capacitance and the compensation cmim, 2.72 pF), so a new threshold settles to
-within 1 % of the step about 140 ns (five time constants) after the code pins change.
+code moves INP with the time constant of the divided node (Ru in parallel with 2 Ru, 10 kOhm at tt,
+on the node capacitance and the compensation cmim, about 2.8 pF): 27.9 ns at tt, 32.3 ns at ss_cold
+and 24.2 ns at ff_hot, from a one-code step of the code pins with the clock stopped (whole front end
+with the extracted divider, DAC and core, 2026-12-26, working tree of commit c826f23). A new threshold
+settles to within 1 % of the step about 160 ns (five time constants) after the code pins change.
 
 Test mode
 ---------
@@ -318,13 +320,17 @@ sequencer holds code 15 until ready, seen through its own synchroniser, is high,
 raised before ready (row test_readout_late). During a read-out, flag shows the decisions against the
 sequencer's code.
 
-Every code takes 46 clock edges. The first 42 edges wait for the DAC step to settle. They cover five
-time constants of the divided node (39 edges of 4 ns against 5 x 27.2 ns) and the three edges that FLAG
-needs to reach the sequencer (the deciding edge and the two flip-flops of its synchroniser). The
-sequencer then samples the latch output on 4 edges, and a code trips when at least 3 of the 4
-samples are high. The sequencer steps down one code until a code trips or code 0 has been measured,
-so a read-out of code k measures for (16 - k) x 46 edges, 1.84 us for code 6 at 250 MHz. With 52.5
-mV forced (row test_readout), codes 15 to 7 do not trip and code 6 (50 mV) does.
+After each code change the sequencer waits for the DAC step to settle, then samples the latch output
+on 4 edges, and a code trips when at least 3 of the 4 samples are high. Code 15 may be loaded from any
+code, so its wait of 44 edges covers five time constants of the divided node at ss_cold (41 edges of
+4 ns against 5 x 32.3 ns). Every other code is reached by a one-code step of 5 mV at the shunt, and its
+wait of 28 edges covers three time constants (25 edges), which leave 0.25 mV of the step against the
+2.5 mV between a forced level half a step from the thresholds and either threshold. Each wait includes
+the three edges that FLAG needs to reach the sequencer (the deciding edge and the two flip-flops of
+its synchroniser). The sequencer steps down one code until a code trips or code 0 has been measured,
+so a read-out of code k measures for 48 + (15 - k) x 32 edges, 1.34 us for code 6 at 250 MHz. With
+52.5 mV forced (row test_readout), codes 15 to 7 do not trip and code 6 (50 mV) does. A level within
+0.25 mV above a threshold may read one code low.
 
 The result is then shifted out on sdo, one bit a clock period, each bit changing at a rising edge.
 

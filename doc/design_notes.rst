@@ -314,8 +314,42 @@ Planted DAC fault outside the trip search
    trip bench printed no figure and the run failed rather than missed its row. signoff does not count
    that as a catch. The planted fault is a mistyped Rvi unit instead, which moves the model's DAC gain.
 
+Logic bench read one code low with the shorter step wait
+   With the sequencer waiting three time constants after a one-code step instead of five, the
+   logic bench failed its 15 cases 0.1 mV above a threshold: the model of the analog side, with the
+   divided node's 32.3 ns of ss_cold, still had 0.15 to 0.2 mV of the 5 mV step left when the
+   samples were taken, so each of those cases read the code below. The shorter wait leaves by design
+   up to 0.25 mV of a step, against the 2.5 mV between a forced level half a step from the
+   thresholds and either threshold. The cases now sit 0.1 mV beyond that residual (0.35 mV above the
+   threshold) and still fail with a wait one time constant short (STEP_EDGES of 20 gave 15 failures).
+
 Benches
 -------
+
+Free-running fast clock cut every step
+   The first bench clock that runs the logic's reset and ready count at 1 GHz ran for the whole
+   transient, and every edge of a pulse source is a breakpoint, so the brown-out run with the shunt at
+   1.5 times the threshold had taken 760 s of CPU at tt when it was stopped, against 393 s for the
+   whole run before. The fast clock now gives exactly the pulses that the count needs, and the run
+   took 257 s (brown-out bench, tt, 2026-12-26, working tree of commit c826f23, extracted core,
+   divider and DAC).
+
+Bridges that followed the supply stopped the brown-out run
+   The logic's input bridges switch at half the nominal supply, so during the dip to 0.5 V every
+   analog output reads low and ready clears whatever the detector does. Bridges shifted by half the
+   supply's departure from its nominal value made the logic see the dipped levels, but the SR latch
+   and the detector then sat near the shifted threshold, and both brown-out runs stopped inside the
+   dip with a time step too small (at 2.81 us and 2.68 us, tt). The bench now judges the detector's
+   own output against half the supply it shares with the logic (row brownout_detector), and the
+   bridges keep their fixed threshold.
+
+Brown-out run at half the threshold stopped in the dip
+   With the ready count run ahead of the ip's clock, the dip starts at 0.76 us instead of 13.6 us,
+   and the run with the shunt at half the code 15 threshold stopped 1.9 us into the dip with a time
+   step too small at tt, with the bridges' fixed threshold as well. The same run with the dip one or
+   half an edge later, or with a 5 ns step ceiling in place of the default 10 ns, ran through and
+   printed false_flag = 0 and detector_low = 1. Both brown-out runs now carry the 5 ns ceiling
+   (brown-out benches, tt, 2026-12-26, working tree of commit c826f23).
 
 Brown-out run stopped on nets with no dc path
    With the divider and the DAC extracted, the brown-out run with the shunt at 1.5 times the
@@ -360,9 +394,21 @@ Make run on a fresh clone found no GDS
    package list is missing) and their inputs first.
 
 Kickback at the offset bench's source
-   The comparator's kickback through the 6.7 kOhm source makes the node difference 0.85 to 1.15
-   times the source difference, and a coarse ramp lags by about 1.2 mV. The comp_offset record holds
-   the node difference sampled just before each edge, in a coarse and a fine pass.
+   The comparator's kickback through the 6.7 kOhm source made the node difference 0.85 to 1.15
+   times the source difference, and a coarse ramp lagged by about 1.2 mV. The comp_offset record holds
+   the node difference sampled just before each edge.
+
+Offset bench's fine pass placed by a gain that the divider broke
+   With the core fixture built from the divider itself, the divider's unit mismatch offsets the
+   divided nodes from the source by about 0.43 mV sigma, while the fine pass of comp_offset was
+   placed by the node value converted back through the ramp's gain. A misplaced fine pass left only
+   coarse points about the crossing in the record, and the figure came out at coarse resolution with
+   no error. Each pass is now placed by the source value of its pass's last low decision, in three
+   passes (3, 0.5 and 0.085 mV a period over 38 edges, against 48 before), and only the fine pass goes
+   to the record, so a fine pass that misses the crossing fails the run. Over 40 samples the sigma
+   moved from 1.612 to 1.611 mV at tt, 1.573 to 1.575 mV at ss_cold and 1.963 to 1.956 mV at ff_hot,
+   and the CPU a sample fell from 8.7 to 6.9 s at tt (comp_offset, extracted core and divider,
+   2026-12-26, working tree of commit c826f23).
 
 Measurements printed as figures
    ``meas`` prints ``name = value``, which reads as a figure. Measurements print to /dev/null, and

@@ -120,10 +120,6 @@ def trip_point(parameters, code):
     return dac + offset + divider
 
 
-
-
-
-
 def trip_error(parameters, code):
     return trip_point(parameters, code) - ideal(code)
 

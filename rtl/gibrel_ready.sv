@@ -1,8 +1,8 @@
 `timescale 1ns / 10ps
 
 module gibrel_ready #(
-    // the reference settles from 10/11 to 1 % up to 493 ns after the detector rises (start-up bench, ff_hot);
-    // 128 edges and the two of the synchroniser give 520 ns, which leaves three edges for one decision
+    // the reference settles from 10/11 to 1 % of vref / rvi up to 484 ns after the detector rises (start-up bench,
+    // ff_hot); 128 edges and the two of the synchroniser give at least 516 ns, which leaves three edges for one decision
     parameter int READY_EDGES = 128
 ) (
     input  logic clk,

@@ -1,8 +1,11 @@
 `timescale 1ns / 10ps
 
 module gibrel_seq #(
-    // 39 edges (156 ns) cover five 27.2 ns time constants of the DAC step, 3 more the deciding edge and the flag synchroniser
-    parameter int SETTLE_EDGES = 42
+    // the divided node settles with 32.3 ns at ss_cold (24.2 at ff_hot), and each wait adds three edges for the
+    // deciding edge and the flag synchroniser: 41 edges cover five time constants after code 15 is loaded from
+    // anywhere, 25 edges three after a one-code step (0.25 mV left of its 5 mV)
+    parameter int LOAD_EDGES = 44,
+    parameter int STEP_EDGES = 28
 ) (
     input  logic       clk,
     input  logic       reset_n,
@@ -18,9 +21,8 @@ module gibrel_seq #(
 
     localparam int SAMPLES = 4;
     localparam int TRIP_VOTES = 3;
-    localparam int LAST_SAMPLE = SETTLE_EDGES + SAMPLES - 1;
     localparam int FRAME_BITS = 6;
-    localparam int COUNT_BITS = $clog2(LAST_SAMPLE + 1);
+    localparam int COUNT_BITS = $clog2(LOAD_EDGES + SAMPLES);
 
     typedef enum logic [1:0] {
         IDLE,
@@ -36,6 +38,8 @@ module gibrel_seq #(
     logic [COUNT_BITS-1:0] count;
     logic [2:0] votes;
     logic [2:0] total;
+    logic [COUNT_BITS-1:0] settle;
+    logic [COUNT_BITS-1:0] last_sample;
     logic [FRAME_BITS-1:0] frame;
     logic ready_sync;
     logic flag_sync;
@@ -57,6 +61,11 @@ module gibrel_seq #(
     assign test_sync = test_stages[1];
     assign ready_sync = ready_stages[1];
     assign flag_sync = flag_stages[1];
+
+    // wait
+    // code 15 is only ever loaded, every other code is reached by a one-code step
+    assign settle = (code == 4'd15) ? COUNT_BITS'(LOAD_EDGES) : COUNT_BITS'(STEP_EDGES);
+    assign last_sample = settle + COUNT_BITS'(SAMPLES - 1);
 
     // vote
     assign total = votes + 3'(flag_sync);
@@ -92,9 +101,9 @@ module gibrel_seq #(
                         code <= 4'd15;
                         count <= '0;
                         votes <= '0;
-                    end else if (count < COUNT_BITS'(SETTLE_EDGES)) begin
+                    end else if (count < settle) begin
                         count <= count + 1'b1;
-                    end else if (count < COUNT_BITS'(LAST_SAMPLE)) begin
+                    end else if (count < last_sample) begin
                         votes <= total;
                         count <= count + 1'b1;
                     end else if (trip || code == 4'd0) begin

@@ -13,7 +13,8 @@ defines=()
 if [ $# -gt 2 ]; then
     design=("$3")
     defines=(-DNETLIST
-        -DSETTLE_EDGES="$(grep -oP 'SETTLE_EDGES = \K[0-9]+' "$root/rtl/gibrel_seq.sv")"
+        -DLOAD_EDGES="$(grep -oP 'LOAD_EDGES = \K[0-9]+' "$root/rtl/gibrel_seq.sv")"
+        -DSTEP_EDGES="$(grep -oP 'STEP_EDGES = \K[0-9]+' "$root/rtl/gibrel_seq.sv")"
         -DREADY_EDGES="$(grep -oP 'READY_EDGES = \K[0-9]+' "$root/rtl/gibrel_ready.sv")")
 fi
 

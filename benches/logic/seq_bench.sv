@@ -5,7 +5,8 @@ module seq_bench;
     localparam realtime PERIOD = 4.0;
     localparam realtime STROBE_LEAD = 0.5;
     localparam realtime LATCH_DELAY = 1.0;
-    localparam real LAG_NS = 27.2;
+    localparam real LAG_NS = 32.3;
+    localparam real STEP_RESIDUAL_MV = 0.25;
     localparam int TIMEOUT_EDGES = 3000;
 
     logic clk = 1'b0;
@@ -35,7 +36,8 @@ module seq_bench;
     );
 
     int failures = 0;
-    int settle_edges;
+    int load_edges;
+    int step_edges;
     int ready_edges;
 
     task automatic fail(input string message);
@@ -49,7 +51,7 @@ module seq_bench;
     end
 
     // front end model
-    // the threshold that the comparator sees follows dac_code with the divided node's 27.2 ns lag
+    // the threshold that the comparator sees follows dac_code with the divided node's lag at ss_cold
     real shunt_mv = 0.0;
     real offset_mv = 0.0;
     real seen_mv = 45.0;
@@ -119,7 +121,8 @@ module seq_bench;
             fail("flag high while ready is low");
 
     // code steps
-    // a step from a code below 15 must come exactly the settling wait plus four samples after the last one
+    // a step from a code below 15 must come exactly the step wait plus four samples after the last one, and
+    // a step from code 15 no earlier than the load wait plus four samples
     logic [3:0] last_dac_code;
     int edges_since_step = 0;
 
@@ -129,12 +132,12 @@ module seq_bench;
         if (dac_code !== last_dac_code) begin
             if (test && rst_n && !$isunknown(last_dac_code) && last_dac_code != 4'd0
                     && dac_code == last_dac_code - 4'd1) begin
-                if (last_dac_code < 4'd15 && edges_since_step != settle_edges + 4)
+                if (last_dac_code < 4'd15 && edges_since_step != step_edges + 4)
                     fail($sformatf("step from code %0d to %0d after %0d edges, expected %0d",
-                        last_dac_code, dac_code, edges_since_step, settle_edges + 4));
-                if (last_dac_code == 4'd15 && edges_since_step < settle_edges + 4)
+                        last_dac_code, dac_code, edges_since_step, step_edges + 4));
+                if (last_dac_code == 4'd15 && edges_since_step < load_edges + 4)
                     fail($sformatf("step from code 15 after %0d edges, expected at least %0d",
-                        edges_since_step, settle_edges + 4));
+                        edges_since_step, load_edges + 4));
             end
             last_dac_code = dac_code;
             edges_since_step = 0;
@@ -244,10 +247,12 @@ module seq_bench;
         int start;
 
 `ifdef NETLIST
-        settle_edges = `SETTLE_EDGES;
+        load_edges = `LOAD_EDGES;
+        step_edges = `STEP_EDGES;
         ready_edges = `READY_EDGES;
 `else
-        settle_edges = dut.sequencer.SETTLE_EDGES;
+        load_edges = dut.sequencer.LOAD_EDGES;
+        step_edges = dut.sequencer.STEP_EDGES;
         ready_edges = dut.ready_count.READY_EDGES;
 `endif
 
@@ -304,15 +309,16 @@ module seq_bench;
             end
         end
 
-        // just either side of each threshold: a short wait reads the previous code's threshold
+        // just either side of each threshold: the step wait leaves 0.25 mV of the 5 mV step, so the cases above
+        // sit 0.1 mV beyond it, and a wait shorter by one time constant (0.68 mV left) reads the previous code
         for (int value = 1; value < 15; value++) begin
-            force_shunt(threshold_mv(4'(value)) + 0.1, 0.0);
-            readout($sformatf("0.1 mV above code %0d", value), 1'b1, 4'(value));
+            force_shunt(threshold_mv(4'(value)) + STEP_RESIDUAL_MV + 0.1, 0.0);
+            readout($sformatf("0.35 mV above code %0d", value), 1'b1, 4'(value));
             force_shunt(threshold_mv(4'(value)) - 0.1, 0.0);
             readout($sformatf("0.1 mV below code %0d", value), 1'b1, 4'(value - 1));
         end
-        force_shunt(threshold_mv(4'd0) + 0.1, 0.0);
-        readout("0.1 mV above code 0", 1'b1, 4'd0);
+        force_shunt(threshold_mv(4'd0) + STEP_RESIDUAL_MV + 0.1, 0.0);
+        readout("0.35 mV above code 0", 1'b1, 4'd0);
         force_shunt(threshold_mv(4'd0) - 0.1, 0.0);
         readout("0.1 mV below code 0", 1'b0, 4'd0);
 
