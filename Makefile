@@ -9,7 +9,7 @@ PACKAGES = numpy scipy pytest gdstk matplotlib
 READY = $(VENV)/packages.txt
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv run test pytest signoff tables crossings layout pictures rules cosim logic flow datasheet clean
+.PHONY: all venv run test pytest signoff tables crossings cpu_table layout pictures rules cosim logic flow datasheet clean
 
 all: test
 
@@ -46,6 +46,11 @@ tables: $(READY)
 # each block's shortest bench at the crossings of the ranges, outside CI (generated, committed)
 crossings: $(READY)
 	$(PYTHON) tools/crossings.py
+
+# the CPU of every sign-off run, one run a core on every core (CORES=n for fewer), into doc/cpu_table.rst
+# (generated, committed)
+cpu_table: layout cosim logic
+	$(PYTHON) tools/cpu_table.py $(if $(CORES),--workers $(CORES))
 
 # every drawn block's GDS (build/gds/BLOCK.gds) from its drawing script; the kit's PCells come through
 # $$PYTHON_EXE

@@ -7,13 +7,14 @@ Gibrel trip shift with the sense common mode
 set num_threads=1
 save flag
 
-* trip points at codes 0 and 15 with the rail at 0.9 and at 1.3 V, keys 0, 1, 150 and 151
+* trip points at codes 0 and 15 with the rail at 0.9 and at 1.3 V, keys 0, 1, 150 and 151; each search
+* starts about the last trip point, the first about -0.4 mV, where every corner has put it so far
 let run_code = vector(2)
 let run_code[1] = 15
 let run_rail = vector(2)
 let run_rail[0] = 0.9
 let run_rail[1] = 1.3
-let prior = 0
+let prior = -0.4e-3
 let run = 0
 while run lt 4
   let code = run_code[floor(run / 2)]

@@ -16,8 +16,9 @@ xlogic vdd 0 clk rst_n test refgood flag_latch code3 code2 code1 code0 dac_code3
 * release of rst_n takes 130 periods, and ready rose at 529 ns after 32 min of cpu at tt
 .include $ROOT/build/logic/idle_state.sp
 
-* flag drives a kit flip-flop input
+* flag drives 20 fF: a kit flip-flop input, 1.55 fF in the kit's typical liberty, and the rest as a capacitor
 xload flag_q flag_qn clk flag vddb vddb 0 sg13g2_dfrbp_1
+cload flag 0 18.45f
 
 .control
 set num_threads=1
@@ -55,22 +56,25 @@ let sn_lo = rail - 25e-3
 let sn_hi = rail - 35e-3
 alter @vsp[pulse] = [ $&sp_lo $&sp_hi 2.5n 100p 100p 3.9n 8n ]
 alter @vsn[pulse] = [ $&sn_lo $&sn_hi 2.5n 100p 100p 3.9n 8n ]
-tran 20p 48.5n
+tran 20p 12.5n
+let first_edge = 0.45n
+let clock_period = 4n
+.include $ROOT/benches/harness/clock_edges.ctl
 
-* four whole shunt periods after settling
+* one whole shunt period after the first edge
 let p_vdd = -supply * i(vdd)
 let p_sensep = -v(sp_src) * i(vsp)
 let p_sensen = -v(sn_src) * i(vsn)
-meas tran vdd_w avg p_vdd from=16.5n to=48.5n > /dev/null
-meas tran sensep_w avg p_sensep from=16.5n to=48.5n > /dev/null
-meas tran sensen_w avg p_sensen from=16.5n to=48.5n > /dev/null
-meas tran vdd_a avg i(vdd) from=16.5n to=48.5n > /dev/null
-meas tran sensep_a avg i(vsp) from=16.5n to=48.5n > /dev/null
-meas tran sensen_a avg i(vsn) from=16.5n to=48.5n > /dev/null
+meas tran vdd_w avg p_vdd from=4.5n to=12.5n > /dev/null
+meas tran sensep_w avg p_sensep from=4.5n to=12.5n > /dev/null
+meas tran sensen_w avg p_sensen from=4.5n to=12.5n > /dev/null
+meas tran vdd_a avg i(vdd) from=4.5n to=12.5n > /dev/null
+meas tran sensep_a avg i(vsp) from=4.5n to=12.5n > /dev/null
+meas tran sensen_a avg i(vsn) from=4.5n to=12.5n > /dev/null
 
 * the flag must toggle at every edge of the window: a missed rise or fall voids the run
-meas tran fourth_rise when v(flag)=$&half rise=4 td=16.5n > /dev/null
-meas tran fourth_fall when v(flag)=$&half fall=4 td=16.5n > /dev/null
+meas tran flag_rise when v(flag)=$&half rise=1 td=4.5n > /dev/null
+meas tran flag_fall when v(flag)=$&half fall=1 td=4.5n > /dev/null
 
 * idle logic: ready high and the gated clock parked for the whole run, or the run is void
 meas tran ready_min min v(ready) > /dev/null

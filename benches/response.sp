@@ -7,6 +7,8 @@ Gibrel response at every code
 set num_threads=1
 save flag
 let half = supply / 2
+let first_edge = 0.45n
+let clock_period = 4n
 
 * the shunt sits one step (5 mV) under the threshold for three edges, then steps one step over it,
 * so each code must trip inside its own step and not at a neighbour's threshold
@@ -26,6 +28,7 @@ while code lt 16
   let shunt_at = step_at
 .include $ROOT/benches/harness/set_shunt.ctl
   tran 20p 19.5n
+.include $ROOT/benches/harness/clock_edges.ctl
   meas tran flag_low max v(flag) from=$&low_from to=$&low_to > /dev/null
   meas tran flag_after find v(flag) at=$&rise_by > /dev/null
   set probe_low = "$&flag_low"

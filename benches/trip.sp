@@ -11,14 +11,15 @@ Gibrel trip point at every code
 set num_threads=1
 save flag
 
-* each code from its own operating point, its search starting about the last code's trip point
+* each code from its own operating point, its search starting about the last code's trip point, the
+* first about -0.4 mV, where every corner has put it so far
 let code = 0
 let last = 15
 if code_only ge 0
   let code = code_only
   let last = code_only
 end
-let prior = 0
+let prior = -0.4e-3
 while code le last
 .include $ROOT/benches/harness/set_code.ctl
   let key = code

@@ -5,7 +5,8 @@ The plan was reviewed against the specification before design work started, and 
 were folded into the architecture. A second reading of the plan added the cases R1 to R4, a review of
 the changed plan added the findings 12 to 15, and a review of the first circuit added C1 to C4. A review of the plan beyond the binding rows (the
 stretch rows and every block drawn) added the findings 16 to 25, and the drawing of the divider and
-DAC added D1 to D6. Each row names the test or run that covers the case, or the step of the work
+DAC added D1 to D6. A reading of every bench behind the rows added V1 to V8, cases that a bench could
+not fail on the point that its row claims. Each row names the test or run that covers the case, or the step of the work
 that brings it.
 
 .. list-table::
@@ -286,3 +287,71 @@ that brings it.
        the charge the pair draws over the window, and stage 2's pair noise from its gm over its own
        integration, each over stage 1's gain.
      - model bench (figures noise_precharge_uv_est and noise_stage2_uv_est)
+   * - V1
+     - ready_cover held the start-up bench's settling to a typed 508 ns, which did not follow the
+       ready count in the RTL, while the power-up and brown-out benches run a 10 MHz clock: with the
+       count cut from 128 to 64 edges every row still passed.
+     - serious
+     - gibrel/cover.py reads READY_EDGES from the RTL and prints the count's slack over the
+       settling (504 ns at 250 MHz, one period less than before for the phase of the first edge), and
+       the rows ready_cover and ready_cover_restart hold the slack at zero or more.
+     - planted fault tests/faults/ready_count_short.patch (64 edges), which fails ready_cover at every
+       corner (slack -236 ns at ff_hot)
+   * - V2
+     - In the brown-out runs the logic's bridges switch at a fixed 0.6 V while vdd dips to 0.5 V, so
+       every analog output reads low and ready clears whatever the detector does: a detector whose
+       output stays high passed brownout_quiet and brownout_blind.
+     - serious
+     - The brown-out benches judge the detector's own output against half of vdd through the dip
+       (row brownout_detector). Bridges that followed the supply stopped the runs inside the dip
+       (design notes, "Bridges that followed the supply stopped the brown-out run").
+     - tests/faults/refgood_stuck_high.patch applied to a copy: the brown-out bench at tt printed
+       detector_low = 0 (2026-12-26, working tree of commit 9f1c9f7); it is run by hand, since it
+       would add a 4 min run to CI
+   * - V3
+     - The port table gives FLAG 20 fF, while the benches behind flag_latency, trips_all_codes and
+       power loaded it with one kit flip-flop input (1.55 fF in the kit's Liberty).
+     - moderate
+     - front_end.sp and the power bench add 18.45 fF beside the flip-flop's input.
+     - latency bench: 57 ps more at tt and 84 ps more at ss_cold (2026-12-26, working tree of commit
+       c826f23); flag_latency, trips_all_codes and power at their corners
+   * - V4
+     - The start-up bench measured each settling against the run's own last value of iref, so a
+       bias that never started settled at its leakage: released from zero current with its start-up
+       pull-up off, the bias printed restart_us = 0.00116 us at ss_cold.
+     - serious
+     - Each settling of iref is measured against VREF over ten kit rppd units sized as Rvi, outside
+       the circuit, in the same run and at the same corner.
+     - planted fault tests/faults/bias_startup_pullup.patch, which fails restart at ss_cold (19.9 us)
+   * - V5
+     - The transistors' trip errors at tt lie within about 0.4 mV of zero, so a model with none of its
+       terms met the specification's 1 mV agreement.
+     - moderate
+     - A row of the project's own, model_agreement_terms, holds the agreement to 0.2 mV at tt.
+     - tests/faults/model_no_terms.patch applied to a copy: the model bench at tt printed agree_mv =
+       0.4 and missed model_agreement_terms (2026-12-26, working tree of commit c826f23); run by hand,
+       since the model bench takes about 4 min of CPU
+   * - V6
+     - divider_match is zero in its static half by construction: identical nominal units and a
+       capacitance-only extraction.
+     - minor
+     - The row's text says so, and that it judges the dynamic symmetry of the layout; the units'
+       random mismatch is the model's.
+     - signoff/divider.toml, row divider_match
+   * - V7
+     - The core fixture typed the divider's values again (an rppd for Ru in parallel with 2 Ru, the
+       node and compensation cmims), and Ctop was edited in both files at each change.
+     - moderate
+     - The fixture instantiates the divider subcircuit, driven at its pins, so the extracted divider
+       stands in it in the front end's configuration.
+     - comp_delay at tt and ss_cold within 0.1 ps of the typed fixture, comp_offset sigma within 0.04
+       mV (2026-12-26, working tree of commit c826f23)
+   * - V8
+     - The sequencer's waits were a typed count of five time constants of 27.2 ns, while the divided
+       node settles with 32.3 ns at ss_cold, and no row followed the node's time constant.
+     - moderate
+     - The waits are counted from the node's time constant at ss_cold (five after loading code 15,
+       three after a one-code step), and the settle bench with gibrel/cover.py holds each wait's slack
+       over the measured time constant at zero or more (rows settle_load and settle_step).
+     - settle bench at every corner; seq_bench, whose cases 0.35 mV above each threshold fail with a
+       step wait one time constant short

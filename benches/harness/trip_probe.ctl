@@ -32,5 +32,8 @@ while k lt levels
   let const.decision[k] = flag_level gt supply / 2
   let k = k + 1
 end
+let first_edge = 0.45n
+let clock_period = 4n
+.include $ROOT/benches/harness/clock_edges.ctl
 destroy all
 alter @vshunt[pwl] = [ 0 0 1 0 ]

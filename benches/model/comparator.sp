@@ -1,7 +1,7 @@
 model: comparator offset of the extracted core at two common modes
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
-* the netlist's extracted core comes first, so the fixture's include of the schematic core is ignored
+* the netlist's extracted core and divider come first, so the fixture's includes of their schematics are ignored
 .include $ROOT/benches/harness/core_fixture.sp
 
 .csparam rail={vcm}
@@ -13,6 +13,8 @@ xflop q qn clk flag vdd vdd vss sg13g2_dfrbp_1
 
 .control
 set num_threads=1
+let first_edge = 1.025n
+let clock_period = 4n
 save v(inp) v(inn) v(xdut.outp) v(xdut.outn)
 shell rm -f comparator.txt
 
@@ -37,6 +39,7 @@ while index lt 2
     let middle = (low + high)/2
     alter vdiff dc = $&middle
     tran 20p 10.5n
+.include $ROOT/benches/harness/clock_edges.ctl
     meas tran node_p find v(inp) at=8.95n > /dev/null
     meas tran node_n find v(inn) at=8.95n > /dev/null
     let last = length(time) - 1

@@ -24,6 +24,9 @@ save @n.xdut.xcomparator.xrstp.nsg13_lv_nmos[gm]
 let level = 2/3*(rail - 0.02875)
 alter vcommon dc = $&level
 tran 20p 10.5n
+let first_edge = 1.025n
+let clock_period = 4n
+.include $ROOT/benches/harness/clock_edges.ctl
 
 * window of the third edge: clock at half supply until fn and fp fall to half supply, where
 * the second stage starts to regenerate

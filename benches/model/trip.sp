@@ -11,9 +11,10 @@ model: transistor trip point of every code_step-th code from code_first, whole f
 set num_threads=1
 save flag
 
-* each code from its own operating point, its search starting about the last code's trip point
+* each code from its own operating point, its search starting about the last code's trip point, the
+* first about -0.4 mV, where every corner has put it so far
 let code = code_first
-let prior = 0
+let prior = -0.4e-3
 while code le 15
 .include $ROOT/benches/harness/set_code.ctl
   let key = code
