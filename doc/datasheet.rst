@@ -367,9 +367,10 @@ and it falls at once when the reference does. While the bias is at zero current,
 devices hold refgood low.
 
 The rising refgood passes a two-flip-flop synchroniser, and a count of 128 clock edges then raises
-ready. These 130 edges (520 ns at 250 MHz) cover the settling of the reference from 10/11 to 1 %
-of its final value (rows ready_cover and ready_cover_restart) and leave three edges for one
-decision through the synchroniser. FLAG is the AND of the SR latch's output and ready, so flag stays
+ready. Since refgood may rise just ahead of an edge, these 130 edges take at least 516 ns at 250 MHz.
+Less three edges for one decision through the synchroniser, they cover 504 ns of settling of the
+reference from 10/11 to within 1 % of VREF / Rvi (rows ready_cover and ready_cover_restart, which
+hold the count's slack over the settling, the count read from the RTL). FLAG is the AND of the SR latch's output and ready, so flag stays
 low while ready is low. The whole-circuit power-up bench holds the shunt 4 mV under the 95 mV
 threshold through a supply ramp (row powerup_quiet).
 
@@ -378,7 +379,9 @@ supply ramp. A low refgood or a low rst_n clears ready and its count asynchronou
 
 In a brown-out the reference falls, refgood falls, and ready and flag go low at once without rst_n.
 Once the supply returns, ready rises again after the synchroniser and the count (rows
-brownout_quiet, brownout_blind and brownout_flag). A warm reset with the reference steady blinds
+brownout_quiet, brownout_blind and brownout_flag). In the bench the logic's inputs switch at half the
+nominal supply, so during a dip to 0.5 V they read low whatever the detector does, and the row
+brownout_detector shows the detector's own output below half of the dipped supply. A warm reset with the reference steady blinds
 flag only for the short count. After rst_n rises, the reset synchroniser, the refgood synchroniser
 and the count take 132 edges (528 ns at 250 MHz) before ready and flag return (row
 warm_reset_flag).

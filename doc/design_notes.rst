@@ -326,6 +326,15 @@ Logic bench read one code low with the shorter step wait
 Benches
 -------
 
+Latency probes in one transient disagreed at ff_hot
+   To save the operating point and the discarded first edge of each probe, the nine probes of a
+   latency step were run one clock period apart in one transient, the shunt returning to its low
+   level between them. At tt and ss_cold the latency moved by under 9 ps, but at ff_hot the step from
+   0 to 105 mV at code 15 left the compensated divider a residual of a few millivolts, and the probe
+   at the end of the bisection (4.61 ns) was taken by the second edge while the same step time in
+   the bisection had not been, so the search stopped with an error. Each probe again starts from its
+   own operating point (latency bench, ff_hot, 2026-12-26, commit af62aa2).
+
 Free-running fast clock cut every step
    The first bench clock that runs the logic's reset and ready count at 1 GHz ran for the whole
    transient, and every edge of a pulse source is a breakpoint, so the brown-out run with the shunt at

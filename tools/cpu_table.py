@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 OUTPUT = ROOT / "doc" / "cpu_table.rst"
 RUNS = ROOT / "build" / "cpu"
 EDGES = re.compile(r"^clock edges: (\d+)\s*$", re.MULTILINE)
+ROW_STATUS = re.compile(r"^row (\w+), ([a-z ]+?)(?: on the |:)", re.MULTILINE)
 
 
 class TableError(Exception):
@@ -70,8 +71,18 @@ def measure(run):
     logs = [log for pattern in ("run.log", "ngspice.log") for log in (out / "spec").rglob(pattern)]
     edges = sum(int(count) for log in logs for count in EDGES.findall(log.read_text(errors="replace")))
     print(f"{path.stem} {bench} {corner or '-'}: {usage.ru_utime + usage.ru_stime:.0f} s", flush=True)
+    # signoff sim judges every row of the bench at the corner it is given, so only the rows that
+    # signoff run judges there count as missed
+    missed = [name for name, status in ROW_STATUS.findall(output)
+              if status != "met" and (corner is None or corner in corners_of(path, name))]
     return {"config": path.stem, "bench": bench, "corner": corner or "once", "samples": samples,
-            "cpu": usage.ru_utime + usage.ru_stime, "wall": wall, "edges": edges, "missed": process.returncode != 0}
+            "cpu": usage.ru_utime + usage.ru_stime, "wall": wall, "edges": edges, "missed": missed}
+
+
+def corners_of(path, name):
+    config = load_config(path)
+    row = next(row for row in config["rows"] if row["name"] == name)
+    return row.get("corners", config["corners"])
 
 
 def write(results, commit, workers):
@@ -106,9 +117,10 @@ def write(results, commit, workers):
         lines += [f"   * - {result['config']}", f"     - {result['bench']}", f"     - {corner}",
                   f"     - {result['cpu']:.0f}", f"     - {result['edges'] or '-'}", f"     - {per_edge}"]
     lines += ["", f"The {len(results)} runs took {total:.0f} s of CPU in all ({total / 60:.1f} min).", ""]
-    missed = [f"{result['bench']} at {result['corner']}" for result in results if result["missed"]]
+    missed = [f"{', '.join(result['missed'])} ({result['bench']} at {result['corner']})"
+              for result in results if result["missed"]]
     if missed:
-        lines += [f"signoff sim reported a missed row in: {', '.join(missed)}.", ""]
+        lines += [f"Rows not met in these runs: {'; '.join(missed)}.", ""]
     OUTPUT.write_text("\n".join(lines))
 
 

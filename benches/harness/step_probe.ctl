@@ -1,25 +1,20 @@
-* one probe of a latency search, in its own clock period of the search's transient, probes * 4 ns
-* on: the shunt steps from shunt_lo to shunt_hi at x and, but in the last probe, returns at 6.7 ns,
-* after the step range and before the next edge. caught is 1 when the probe's second edge (4.5 ns)
-* took the step, read from the flag at 7.2 ns, where the transient stops
-let offset = period * probes
-let wave[2 * corners] = x + offset
-let wave[2 * corners + 1] = 0
-let wave[2 * corners + 2] = x + offset + 100e-12
-let wave[2 * corners + 3] = shunt_hi - shunt_lo
-let corners = corners + 2
-if probes lt 8
-  let wave[2 * corners] = 6.7e-9 + offset
-  let wave[2 * corners + 1] = shunt_hi - shunt_lo
-  let wave[2 * corners + 2] = 6.8e-9 + offset
-  let wave[2 * corners + 3] = 0
-  let corners = corners + 2
+* one probe of a latency search, from an operating point with the shunt at shunt_lo: the first clock
+* edge (0.5 ns) does not count, and the shunt steps to shunt_hi at x. caught is 1 when the second edge
+* (4.5 ns) took the step, read from the flag at 7.2 ns, before the third edge; a run past 7.3 ns
+* (probe_end) also gives tflag, the time the flag rose after the step
+let shunt_at = x
+.include $ROOT/benches/harness/set_shunt.ctl
+let caught = 0
+let tflag = 0
+tran 20p $&probe_end
+meas tran flag_second find v(flag) at=7.2e-9 > /dev/null
+let const.caught = flag_second gt supply / 2
+if probe_end gt 7.3e-9
+  let half = supply / 2
+  meas tran flag_rise when v(flag)=$&half rise=1 td=$&x > /dev/null
+  let const.tflag = flag_rise
 end
-let shunt_wave = wave[0, 2 * corners - 1]
-alter @vshunt[pwl] = shunt_wave
-if probes eq 0
-  tran 20p $&search_end
-else
-  resume
-end
-let caught = v(flag)[length(time) - 1] gt supply / 2
+let first_edge = 0.45n
+let clock_period = 4n
+.include $ROOT/benches/harness/clock_edges.ctl
+destroy all

@@ -216,7 +216,9 @@ and writes its SPICE netlist with OpenROAD's write_cdl and the kit's CDL (`flow/
 with the initial conditions of its idle state, and `make flow` takes it
 through the stock OpenROAD flow. `make datasheet RUN="name"` rewrites the datasheet's table and
 plots from the last `signoff run`. `make crossings` runs each block's shortest bench at the
-crossings of the ranges, outside CI, and writes `doc/crossings.rst`. `make tables` rewrites the
+crossings of the ranges, outside CI, and writes `doc/crossings.rst`. `make cpu_table` runs every bench
+of every configuration at each corner that its rows ask for, one run a core, and writes the CPU of each
+run and its clock edges into `doc/cpu_table.rst`. `make tables` rewrites the
 gm/ID and delay tables in `doc/tables` from the kit's models. CI runs `.ci/run`, which installs the
 system packages it needs and calls `make test`.
 
@@ -235,9 +237,9 @@ that failed stands in `signoff/pending`.
 | `flow/` | the configuration, constraints and script of the stock OpenROAD flow, and the logic's SPICE netlist by write_cdl |
 | `layout/` | the drawing scripts of the core, divider and DAC, their shared drawing helpers, PCell fetch and picture, and the project's own rule measurement |
 | `benches/` | plain ngspice testbenches, the fixtures that drive the whole front end and the core, the searches they share, the model bench's decks (`benches/model/`) and the logic's Icarus benches (`benches/logic/`) |
-| `gibrel/` | product code: trip points from decision records, the trip table of `make run`, the model and its bench |
+| `gibrel/` | product code: trip points from decision records, the slack of the logic's waits over the analog settling, the trip table of `make run`, the model and its bench |
 | `signoff/` | the configurations of the front end (gibrel) and of the drawn core, divider and DAC, the locked limits and the pending list |
 | `crossings/` | the configuration of the crossing runs, outside CI |
-| `tools/` | the gm/ID sweep, the crossing table, the idle state of the logic, and the datasheet's tables and plots |
+| `tools/` | the gm/ID sweep, the crossing table, the CPU table of the sign-off runs, the idle state of the logic, and the datasheet's tables and plots |
 | `tests/` | unit tests, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | datasheet, design review table, design notes, the attempts on missed rows, the crossing table, tables and plots |
