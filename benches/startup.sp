@@ -15,7 +15,7 @@ xrefgood vdd 0 vref vbn idet good refgood
 vprobe iref_out iref 0
 
 * iref target: vref over a bench copy of rvi (ten ru units) at the run's own corner and temperature.
-* Against iref's own last value, a bias that never starts would settle at its leakage
+* against iref's own last value, a bias that never starts would settle at its leakage
 etarget target_src 0 vref_src 0 1
 vtarget target_src target 0
 xrvi1 target rvi1 0 rppd w=2u l=115.805u

@@ -464,3 +464,5 @@ chip's fill; every other rule of the deck is checked.
    :width: 500px
 
    Layout of the logic after the OpenROAD flow.
+
+.. include:: cpu_table.rst
