@@ -306,10 +306,10 @@ A step of the shunt voltage across the threshold is decided at the first rising 
 reaches flag after the comparator's delay. The worst case is a step that lands just after the
 comparator's aperture at one edge, which only the next edge decides (row flag_latency). A change of
 code moves INP with the time constant of the divided node (Ru in parallel with 2 Ru, 10 kOhm at tt,
-on the node capacitance and the compensation cmim, about 2.8 pF): 27.9 ns at tt, 32.3 ns at ss_cold
-and 24.2 ns at ff_hot, from a one-code step of the code pins with the clock stopped (whole front end
-with the extracted divider, DAC and core, 2026-12-26, working tree of commit c826f23). A new threshold
-settles to within 1 % of the step about 160 ns (five time constants) after the code pins change.
+on the node capacitance and the compensation cmim, about 2.8 pF): 28.0 ns at tt, 32.3 ns at ss_cold
+and 24.2 ns at ff_hot, from a one-code step of the code pins with the clock held (settle bench of the
+|run|, whole front end with the extracted divider, DAC and core). A new threshold settles to within
+1 % of the step about 160 ns (five time constants) after the code pins change.
 
 Test mode
 ---------

@@ -306,7 +306,7 @@ that brings it.
        (row brownout_detector). Bridges that followed the supply stopped the runs inside the dip
        (design notes, "Bridges that followed the supply stopped the brown-out run").
      - tests/faults/refgood_stuck_high.patch applied to a copy: the brown-out bench at tt printed
-       detector_low = 0 (2026-12-26, working tree of commit 9f1c9f7); it is run by hand, since it
+       detector_low = 0 (2026-12-26, the benches of commit 9f1c9f7); it is run by hand, since it
        would add a 4 min run to CI
    * - V3
      - The port table gives FLAG 20 fF, while the benches behind flag_latency, trips_all_codes and
@@ -329,7 +329,7 @@ that brings it.
      - moderate
      - A row of the project's own, model_agreement_terms, holds the agreement to 0.2 mV at tt.
      - tests/faults/model_no_terms.patch applied to a copy: the model bench at tt printed agree_mv =
-       0.4 and missed model_agreement_terms (2026-12-26, working tree of commit c826f23); run by hand,
+       0.4 and missed model_agreement_terms (2026-12-26, the model of commit 9f1c9f7); run by hand,
        since the model bench takes about 4 min of CPU
    * - V6
      - divider_match is zero in its static half by construction: identical nominal units and a

@@ -80,54 +80,66 @@ whole chip, which a block this size can't meet alone, and the chip's fill does.
 ## Results
 
 The figures below are from the `signoff run` that `make test` made in the clean-clone CI run of
-2026-12-26 at commit 78529cd. Every bench that holds the core, the divider or the DAC simulates its
-layout as extracted by Magic (capacitance only); the bias, V-to-I converter and detector are
-simulated from their schematics, and the logic either in Icarus through d_cosim or, in the power
-bench, as the kit's transistor-level cells. signoff's own table marks every row "on the schematic"
-because some blocks are, while its netlists of the drawn blocks are the extracted ones; the
-datasheet's table names the extracted blocks of each row. All four configurations ended SIGNOFF
-PASS: the front end's with its 35 rows met and its three planted faults caught, and those of the
-core, the divider and the DAC with DRC, LVS, extraction and their own rows at every corner, the
-planted layout faults of the core and the DAC caught by LVS. The rule counts LU.b and wide-metal
-spacing are not signoff's: `make rules` measures them on every drawn GDS and fails on any count
-above zero, and printed 0 and 0 for each block in the same run. The datasheet's tables
-(`doc/datasheet_rows.rst` and `doc/datasheet_supply.rst`, made by `tools/datasheet.py` from that
-run) list every row and the supply at each corner.
+2026-12-26 at commit e421eed. Every bench that holds the core, the divider or the DAC simulates its
+layout as extracted by Magic (capacitance only), the core fixture of the comparator benches included;
+the bias, V-to-I converter and detector are simulated from their schematics, and the logic either in
+Icarus through d_cosim or, in the power bench, as the kit's transistor-level cells. signoff's own
+table marks every row "on the schematic" because some blocks are, while its netlists of the drawn
+blocks are the extracted ones; the datasheet's table names the extracted blocks of each row. All four
+configurations ended SIGNOFF PASS: the front end's with its 39 rows met and its five planted faults
+caught, and those of the core, the divider and the DAC with DRC, LVS, extraction and their own rows
+at every corner, the planted layout faults of the core and the DAC caught by LVS. The rule counts
+LU.b and wide-metal spacing are not signoff's: `make rules` measures them on every drawn GDS and
+fails on any count above zero, and printed 0 and 0 for each block in the same run. The datasheet's
+tables (`doc/datasheet_rows.rst` and `doc/datasheet_supply.rst`, made by `tools/datasheet.py` from
+that run) list every row and the supply at each corner.
 
 | row | limit | figure | worst corner | source | status |
 |---|---|---|---|---|---|
-| comp_delay, 2 mV beyond the core's own trip point, slower polarity | <= 1.5 ns | 1.052 ns (0.677 to 1.052) | ss_cold | extracted core | met |
-| offset_sigma, 40 samples a corner | <= 3 mV | 2.04 mV (tt 1.63, ss_cold 1.61) | ff_hot | extracted core | met |
+| comp_delay, 2 mV beyond the core's own trip point, slower polarity | <= 1.5 ns | 1.052 ns (0.677 to 1.052) | ss_cold | extracted core and divider | met |
+| offset_sigma, 40 samples a corner | <= 3 mV | 1.956 mV (tt 1.611, ss_cold 1.575) | ff_hot | extracted core and divider | met |
 | trip_error, every code | within +-3 mV | -0.5 to -0.3 mV | ff_hot | extracted core, divider and DAC | met |
 | cm_shift, codes 0 and 15, 0.9 to 1.3 V | <= 2 mV | 0.3 mV | tt | extracted core, divider and DAC | met |
 | test_readout, 52.5 mV in test mode | code 5 to 7 | 6 at every corner | | extracted core, divider and DAC, logic in Icarus | met |
-| power, vdd and both sense pins, idle logic on transistors | <= 250 uW | 222.1 uW (vdd 165.3, sense pins 56.8) | tt | extracted core, divider and DAC | met |
-| model_agreement, 16 codes | <= 1 mV | 0.080 mV | tt | model against extracted core, divider and DAC | met |
+| power, vdd and both sense pins, idle logic on transistors, FLAG on 20 fF | <= 250 uW | 225.5 uW (vdd 168.7, sense pins 56.8) | tt | extracted core, divider and DAC | met |
+| model_agreement, 16 codes | <= 1 mV | 0.079 mV | tt | model against extracted core, divider and DAC | met |
 | trips_all_codes | 16 | 16 | tt | extracted core, divider and DAC | met |
-| flag_latency, worst step time bisected to 10 ps | <= 6 ns | 5.18 ns (4.59 to 5.18) | ss_cold | extracted core, divider and DAC | met |
+| flag_latency, worst step time bisected to 10 ps, FLAG on 20 fF | <= 6 ns | 5.26 ns (4.63 to 5.26) | ss_cold | extracted core, divider and DAC | met |
 | vtoi_phase_margin | >= 45 deg | 65.9 deg | ff_hot | extracted divider and DAC as its load | met |
-| startup, reference current to 1 % | <= 10 us | 2.34 us | ss_cold | extracted divider and DAC | met |
+| startup, reference current to 1 % of VREF / Rvi | <= 10 us | 2.34 us | ss_cold | extracted divider and DAC | met |
 | seq_bench, seq_reset | 0 | 0 failures, 0 unknown outputs | | Icarus | met |
-| seq_route, seq_setup, seq_hold, 5 % derate | 0, >= 0, >= 0 | 0 violations, 1.096 ns, 0.118 ns | slow and fast | OpenROAD flow | met |
-| offset_sigma_stretch | <= 1.5 mV | 2.04 mV (tt 1.63, ss_cold 1.61) | ff_hot | extracted core | missed (stretch goal) |
-| comp_delay_stretch, 1 mV overdrive | <= 0.8 ns | 1.094 ns (0.709 to 1.094) | ss_cold | extracted core | missed (stretch goal) |
+| seq_route, seq_setup, seq_hold, 5 % derate | 0, >= 0, >= 0 | 0 violations, 0.891 ns, 0.111 ns | slow and fast | OpenROAD flow | met |
+| offset_sigma_stretch | <= 1.5 mV | 1.956 mV (tt 1.611, ss_cold 1.575) | ff_hot | extracted core and divider | missed (stretch goal) |
+| comp_delay_stretch, 1 mV overdrive | <= 0.8 ns | 1.094 ns (0.709 to 1.094) | ss_cold | extracted core and divider | missed (stretch goal) |
 | test_readout_late, test raised before ready (project's own) | code 5 to 7 | 6 | tt | extracted core, divider and DAC, logic in Icarus | met |
 | powerup_quiet, 91 mV at code 15 from a supply ramp (project's own) | no flag | no flag at any corner | | extracted core, divider and DAC, logic in Icarus | met |
 | brownout_quiet, brownout_blind, brownout_flag (project's own) | no flag at 0.5x; none until ready, then high at 1.5x | met | tt | extracted core, divider and DAC, logic in Icarus | met |
+| brownout_detector, the detector's output below half the dipped vdd (project's own) | 1 | 1 | tt | extracted core, divider and DAC, logic in Icarus | met |
 | warm_reset_flag (project's own) | <= 534 ns | 524.6 ns | tt | extracted core, divider and DAC, logic in Icarus | met |
-| ready_cover, ready_cover_restart (project's own) | <= 508 ns | 493.6 ns, 147.7 ns | ff_hot, tt | extracted divider and DAC | met |
+| ready_cover, ready_cover_restart, slack of the RTL's count (504 ns) over the settling (project's own) | >= 0 | 20.4 ns, 356.3 ns | ff_hot, tt | extracted divider and DAC | met |
+| settle_load, settle_step, slack of the sequencer's waits over 5 and 3 time constants (project's own) | >= 0 | 2.6 ns, 3.2 ns (time constant 32.3 ns) | ss_cold | extracted core, divider and DAC | met |
 | detector_ratio, copy of Iref through 11 Ru against 1.1 VREF (project's own) | <= 0.5 % | 0.156 % | ff_hot | extracted divider and DAC | met |
-| supply_current, vdd with the idle logic (project's own) | <= 250 uA | 195.1 uA (tt 137.8, ss_cold 112.6) | ff_hot | extracted core, divider and DAC | met |
+| model_agreement_terms (project's own) | <= 0.2 mV | 0.079 mV | tt | model against extracted core, divider and DAC | met |
+| supply_current, vdd with the idle logic (project's own) | <= 250 uA | 197.6 uA (tt 140.6, ss_cold 115.3) | ff_hot | extracted core, divider and DAC | met |
 | sense_current, sensep dc at code 15 (project's own) | <= 40 uA | 36.3 uA (tt 28.9, ss_cold 22.4) | ff_hot | extracted core, divider and DAC | met |
 | divider_match, inp against inn through a common-mode step (divider's own) | <= 100 uV | 25.5 uV | ff_hot | extracted divider | met |
 | dac_unit_shift, dac_leakage, dac_inn_current (DAC's own) | <= 0.5 %, 10 nA, 10 nA | 0.128 %, 0.99 nA, 0.33 nA | ff_hot, ss_cold, ff_hot | extracted DAC | met |
 | core, divider, DAC: DRC in the kit's KLayout deck, LVS | 0, match | 0, match | | layout | met |
 | core, divider, DAC: lub_violations, wide_space_violations (project's own, `make rules`) | 0 | 0, 0 each | | layout | met |
 
-Supply power at the other corners, outside the row: 156.9 uW at ss_cold (vdd 121.6, sense pins
-35.4) and 343.3 uW at ff_hot (vdd 257.6, sense pins 85.7), mostly leakage at 125 C. A resistance
+Supply power at the other corners, outside the row: 159.8 uW at ss_cold (vdd 124.5, sense pins
+35.3) and 346.6 uW at ff_hot (vdd 260.9, sense pins 85.7), mostly leakage at 125 C. A resistance
 mismatch between the Kelvin traces adds up to 36.3 uV per ohm at the shunt (sensep's current at code
-15, ff_hot).
+15, ff_hot). FLAG's 20 fF load adds about 3.4 uW to the power row and 57 to 84 ps to the latency
+against the single flip-flop input that the benches loaded it with before.
+
+The planted faults of the front end are a swap of two DAC weights (caught by trips_all_codes), a
+mistyped Rvi unit (detector_ratio), a 2-of-4 vote in the sequencer (seq_bench), the bias's start-up
+pull-up on the wrong rail (restart) and a ready count of 64 edges (ready_cover). Two more cases were
+run by hand on a patched copy, since each would add a run of about 4 min of CPU to CI: a detector
+whose output stays high, which the brown-out bench printed as detector_low = 0, and a model with none
+of its terms, which agreed within 0.4 mV and missed model_agreement_terms (doc/design_review.rst,
+V2 and V5).
 
 Both stretch rows stay on the pending list after four recorded attempts each, with the analysis of
 their limits (`doc/attempts/`). A comparator whose reset pair stood on a raised rppd foot met the
@@ -147,50 +159,48 @@ schematic unit. The noise is an estimate (ngspice has no periodic noise analysis
 from .noise (113 uV rms at the shunt), and from the comparator's transient the input pair (256 uV),
 the precharge kT/C of fn and fp (72 uV) and the second stage (66 uV), 296 uV in all at code 15 at tt.
 The model's trip probability against the shunt voltage and its trip-error yield across dies are
-plotted in the datasheet. Untrimmed, 72.7 % of dies lie within +-3 mV at every code, with the
-comparator offset sigma that comp_offset measured at tt in the same run (1.63 mV, times 3/2 at the
+plotted in the datasheet. Untrimmed, 73.4 % of dies lie within +-3 mV at every code, with the
+comparator offset sigma that comp_offset measured at tt in the same run (1.61 mV, times 3/2 at the
 shunt), which dominates the figure.
 
 `make run` on a fresh clone of commit 78529cd with an empty HOME set itself up, drew the three
 blocks and printed the 16 trip points (-0.4 to -0.2 mV of error) in 101 s.
 
-The whole `.ci/run` of that run took 25.3 min wall on 8 cores with nothing else running. The
-configurations run side by side, and the front end's dominates: its rows' runs took 21.7 min and
-its faults 2.6 min. The clean-clone run at commit 3fb9040, which only regrouped the power bench's dc
-points and tidied two tools, exited 0 in 26.8 min with every configuration at SIGNOFF PASS, and
-`make run` on a fresh clone of it printed the 16 trip points in 113 s. The longest runs are the
-read-out benches. The table gives the elapsed time of
-each whole-circuit run with the logic in that run, each on one core with the other runs side by
-side, and, in the ss_cold column of the benches that the rows judge at tt alone, the user time of
-`signoff sim signoff/gibrel.toml BENCH --corner ss_cold -j 1`, five to seven runs side by side, on
-2026-12-26 on the circuits of commit 125a034 (the brown-out case with the shunt at 1.5 times the
-threshold with the 1 Tohm rshunt of commit 49d4ca1, which it needs at ss_cold; the second read-out
-case before its 50 ps step ceiling of commit 78529cd).
+## Run time
 
-| bench | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| readout | 767 s | 782 s | 778 s |
-| readout_late | 722 s | 879 s | |
-| powerup | 208 s | 222 s | 201 s |
-| brownout, brownout_high | 399 s, 393 s | 442 s, 423 s | |
-| warm_reset | 280 s | 251 s | |
-| power (idle logic on transistors) | 216 s | 195 s | 196 s |
-| model (two ngspice runs side by side) | 202 s | | |
+The clean-clone `.ci/run` of commit e421eed, with an empty HOME on 8 cores and nothing else running,
+exited 0 in 18.2 min wall and took 110.3 min of CPU (109.1 min user, 1.2 min sys, as `time` prints
+them), against 35.1 min and 210 min for commit c826f23. The front end's rows took 14.8 min and its
+faults 2.4 min, beside the block configurations.
 
-CPU time of the other benches at ss_cold, as the user time of `signoff sim signoff/gibrel.toml BENCH
---corner ss_cold -j 1` in the same runs:
+The datasheet's section "Sign-off run time" (`doc/cpu_table.rst`, made by `make cpu_table`) gives
+the CPU of every bench at every corner that its rows ask for, one run a core and eight side by side,
+with the clock edges that each run simulated. In its run of 2026-12-26 at commit 490dff7, whose
+benches are those of e421eed, the 54 runs took 111.1 min of CPU, a little more than the whole CI run,
+because every `signoff sim` command extracts the drawn cells again and eight runs side by side slow
+each other. The three read-outs took 1440 s and the second read-out case 522 s, comp_offset 899 s
+(120 samples), the three power-up runs 701 s, the three trip searches 688 s and the three latency
+searches 417 s. The whole-circuit runs cost 1.3 to 1.7 s of CPU a clock edge, set by the device
+models' evaluation at each time point, so the cuts went to edges that no figure needs:
 
-| bench | CPU at ss_cold | budget at one corner |
-|---|---|---|
-| comp_delay | 20 s | < 30 s |
-| comp_offset | 9.5 s a sample | < 15 s a sample |
-| trip | 236 s | < 6 min |
-| cm_shift | 75 s | < 2 min |
-| response | 169 s | < 3 min |
-| latency | 135 s | < 3 min |
-| vtoi_loop | 2.8 s | < 10 s |
-| startup | 14 s | < 1 min |
-| dac_unit | 4.6 s | project's own bench, no budget |
+- the sequencer waits five time constants of the divided node after loading code 15 and three after
+  each one-code step (44 and 28 edges, where every code waited 46), which takes the read-out of code
+  6 from 460 to 336 edges and a tester's read-out with it;
+- the read-out and brown-out benches run the logic's reset and ready count on a 1 GHz bench clock
+  while the ip's clock is held low (`benches/harness/forward.ctl`), since the count itself is shown
+  by the power-up, warm-reset and logic benches, and the second read-out case does so for all but the
+  last 20 edges of the count, so that ready still rises on the ip's clock with test high;
+- the power bench averages one shunt period after the first edge, which every later period matched
+  within 0.07 uW, and no longer four after a 16 ns wait;
+- the trip and common-mode searches start at -0.4 mV, where every corner has put the trip point, and
+  a first fine window that misses moves 0.4 mV toward the crossing without the medium window that
+  repeated its operating point;
+- comp_offset places three passes (3, 0.5 and 0.085 mV a period, 38 edges) by the source value of
+  each pass's last low decision, instead of two passes of 48 edges.
+
+The latency probes of one step were also run in one transient from one operating point, which gave
+the same figures at tt and ss_cold but disagreed with itself at the end of the bisection at ff_hot,
+so each probe again starts from its own operating point (doc/design_notes.rst).
 
 ## Use
 
