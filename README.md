@@ -163,8 +163,8 @@ plotted in the datasheet. Untrimmed, 73.4 % of dies lie within +-3 mV at every c
 comparator offset sigma that comp_offset measured at tt in the same run (1.61 mV, times 3/2 at the
 shunt), which dominates the figure.
 
-`make run` on a fresh clone of commit 78529cd with an empty HOME set itself up, drew the three
-blocks and printed the 16 trip points (-0.4 to -0.2 mV of error) in 101 s.
+`make run` on a fresh clone of commit c781af7 with an empty HOME set itself up, drew the three
+blocks and printed the 16 trip points (-0.4 to -0.3 mV of error) in 53 s on 8 cores.
 
 ## Run time
 
