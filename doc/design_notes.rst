@@ -228,8 +228,11 @@ Ready count set from the start-up bench
    (bias restarted from zero current; startup bench, schematic, 2026-12-25, commit f005a32). At ff_hot the V-to-I loop
    still recovers from the end of the reference's ramp. The count of 32 edges used while the logic was
    written covered none of these cases, so it is 128 edges, which with the two edges of the detector's
-   synchroniser give 520 ns. The rows ready_cover and ready_cover_restart hold the settling to 508 ns,
-   three edges less, so that one decision fits after it.
+   synchroniser give 520 ns. The rows ready_cover and ready_cover_restart held the settling to 508 ns,
+   three edges less, so that one decision fits after it. They now hold the slack of the count, read
+   from the RTL, over the settling to 1 % of VREF / Rvi, and take one period less for refgood rising
+   just ahead of an edge (504 ns); the settling at ff_hot is 484 ns against that target (start-up
+   bench, 2026-12-26, commit e421eed).
 
 Idle logic by nodesets did not hold
    The power bench starts the transistor-level logic in its idle state after the ready count, since
@@ -351,6 +354,11 @@ Bridges that followed the supply stopped the brown-out run
    dip with a time step too small (at 2.81 us and 2.68 us, tt). The bench now judges the detector's
    own output against half the supply it shares with the logic (row brownout_detector), and the
    bridges keep their fixed threshold.
+
+Detector figure on vectors that the run did not save
+   The first brown-out runs with the detector figure printed no detector_low, and the rows that
+   read the run were not measured: the benches saved only flag and ready, so the expression on
+   v(refgood) and v(vdd) was invalid. Both brown-out benches now save refgood and vdd.
 
 Brown-out run at half the threshold stopped in the dip
    With the ready count run ahead of the ip's clock, the dip starts at 0.76 us instead of 13.6 us,
