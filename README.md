@@ -171,7 +171,10 @@ blocks and printed the 16 trip points (-0.4 to -0.3 mV of error) in 53 s on 8 co
 The clean-clone `.ci/run` of commit e421eed, with an empty HOME on 8 cores and nothing else running,
 exited 0 in 18.2 min wall and took 110.3 min of CPU (109.1 min user, 1.2 min sys, as `time` prints
 them), against 35.1 min and 210 min for commit c826f23. The front end's rows took 14.8 min and its
-faults 2.4 min, beside the block configurations.
+faults 2.4 min, beside the block configurations. Held to 2 cores (`taskset -c 0,1`), the clean-clone
+`.ci/run` of commit 763fa3a, whose benches and circuits are those of e421eed, exited 0 in 55.4 min
+wall with 108.4 min of CPU (107.2 min user, 1.1 min sys), every configuration at SIGNOFF PASS,
+inside CI's 120 min on a machine with 2 cores.
 
 The datasheet's section "Sign-off run time" (`doc/cpu_table.rst`, made by `make cpu_table`) gives
 the CPU of every bench at every corner that its rows ask for, one run a core and eight side by side,
