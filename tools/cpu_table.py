@@ -5,7 +5,6 @@ import os
 import re
 import subprocess
 import sys
-import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -41,30 +40,30 @@ def runs(path):
         if not rows:
             raise TableError(f"{path.name}: bench {name} has no row")
         if "no_corners" in bench:
-            found.append((path, name, None, 0))
+            found.append((path, name, None, 0, {row["name"] for row in rows}))
             continue
-        corners = [corner for corner in config["corners"] if any(corner in row.get("corners", config["corners"])
-                                                                 for row in rows)]
         samples = max(row.get("samples", 0) for row in rows)
-        found += [(path, name, corner, samples) for corner in corners]
+        for corner in config["corners"]:
+            # the rows that signoff run judges at this corner
+            judged = {row["name"] for row in rows if corner in row.get("corners", config["corners"])}
+            if judged:
+                found.append((path, name, corner, samples, judged))
     return found
 
 
 def measure(run):
     """CPU (user and sys) of one signoff sim of the run on one core, and the clock edges that its decks logged."""
-    path, bench, corner, samples = run
+    path, bench, corner, samples, judged = run
     out = RUNS / path.stem / bench / (corner or "once")
     command = ["signoff", "sim", str(path.relative_to(ROOT)), bench, "-j", "1", "--out", str(out)]
     if corner:
         command += ["--corner", corner]
     if samples:
         command += ["--samples", str(samples)]
-    start = time.monotonic()
     process = subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     output = process.stdout.read()
     _, status, usage = os.wait4(process.pid, 0)
     process.returncode = os.waitstatus_to_exitcode(status)
-    wall = time.monotonic() - start
     (out.parent / f"{out.name}.txt").write_text(output)
     if not (out / "spec" / "values.csv").is_file():
         raise TableError(f"{' '.join(command)} exited {process.returncode} and left no report:\n{output[-2000:]}")
@@ -73,16 +72,9 @@ def measure(run):
     print(f"{path.stem} {bench} {corner or '-'}: {usage.ru_utime + usage.ru_stime:.0f} s", flush=True)
     # signoff sim judges every row of the bench at the corner it is given, so only the rows that
     # signoff run judges there count as missed
-    missed = [name for name, status in ROW_STATUS.findall(output)
-              if status != "met" and (corner is None or corner in corners_of(path, name))]
+    missed = [name for name, status in ROW_STATUS.findall(output) if status != "met" and name in judged]
     return {"config": path.stem, "bench": bench, "corner": corner or "once", "samples": samples,
-            "cpu": usage.ru_utime + usage.ru_stime, "wall": wall, "edges": edges, "missed": missed}
-
-
-def corners_of(path, name):
-    config = load_config(path)
-    row = next(row for row in config["rows"] if row["name"] == name)
-    return row.get("corners", config["corners"])
+            "cpu": usage.ru_utime + usage.ru_stime, "edges": edges, "missed": missed}
 
 
 def write(results, commit, workers):
