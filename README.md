@@ -174,7 +174,10 @@ them), against 35.1 min and 210 min for commit c826f23. The front end's rows too
 faults 2.4 min, beside the block configurations. Held to 2 cores (`taskset -c 0,1`), the clean-clone
 `.ci/run` of commit 763fa3a, whose benches and circuits are those of e421eed, exited 0 in 55.4 min
 wall with 108.4 min of CPU (107.2 min user, 1.1 min sys), every configuration at SIGNOFF PASS,
-inside CI's 120 min on a machine with 2 cores.
+inside CI's 120 min on a machine with 2 cores. The last clean-clone `.ci/run` on 8 cores, of commit
+442031f on 2026-12-26, which changed only the CPU-table tool and documents since e421eed, exited 0 in
+19.2 min wall with 116.6 min of CPU (115.4 min user, 1.2 min sys), every configuration at SIGNOFF
+PASS, and `make run` in that clone printed the 16 trip points (-0.4 to -0.3 mV) in 38 s.
 
 The datasheet's section "Sign-off run time" (`doc/cpu_table.rst`, made by `make cpu_table`) gives
 the CPU of every bench at every corner that its rows ask for, one run a core and eight side by side,
