@@ -130,7 +130,8 @@ The ports are those of the top level gibrel_top.
    * - ready
      - output
      - CMOS
-     - High once the reference has settled and one decision has passed through the synchroniser.
+     - High once the count after refgood has run out. After a supply ramp the reference has then
+       settled and one decision has passed through the synchroniser.
    * - sdo
      - output
      - CMOS
@@ -309,7 +310,8 @@ code moves INP with the time constant of the divided node (Ru in parallel with 2
 on the node capacitance and the compensation cmim, about 2.8 pF): 28.0 ns at tt, 32.3 ns at ss_cold
 and 24.2 ns at ff_hot, from a one-code step of the code pins with the clock held (settle bench of the
 |run|, whole front end with the extracted divider, DAC and core). A new threshold settles to within
-1 % of the step about 160 ns (five time constants) after the code pins change.
+1 % of the step about 160 ns (five time constants) after the code pins change at these three
+corners, and later with slow devices at the opposite ends of supply and temperature.
 
 Test mode
 ---------
@@ -330,7 +332,9 @@ the three edges that FLAG needs to reach the sequencer (the deciding edge and th
 its synchroniser). The sequencer steps down one code until a code trips or code 0 has been measured,
 so a read-out of code k measures for 48 + (15 - k) x 32 edges, 1.34 us for code 6 at 250 MHz. With
 52.5 mV forced (row test_readout), codes 15 to 7 do not trip and code 6 (50 mV) does. A level within
-0.25 mV above a threshold may read one code low.
+0.25 mV above a threshold may read one code low. This holds at tt, ss_cold and ff_hot. With slow
+devices at 1.08 V and 125 C or at 1.32 V and -40 C the settling after a code change is slower, so a
+level further above a threshold can read one code low there, most after code 15 is loaded.
 
 The result is then shifted out on sdo, one bit a clock period, each bit changing at a rising edge.
 
@@ -379,12 +383,19 @@ supply ramp. A low refgood or a low rst_n clears ready and its count asynchronou
 
 In a brown-out the reference falls, refgood falls, and ready and flag go low at once without rst_n.
 Once the supply returns, ready rises again after the synchroniser and the count (rows
-brownout_quiet, brownout_blind and brownout_flag). In the bench the logic's inputs switch at half the
-nominal supply, so during a dip to 0.5 V they read low whatever the detector does, and the row
-brownout_detector shows the detector's own output below half of the dipped supply. A warm reset with the reference steady blinds
-flag only for the short count. After rst_n rises, the reset synchroniser, the refgood synchroniser
-and the count take 132 edges (528 ns at 250 MHz) before ready and flag return (row
-warm_reset_flag).
+brownout_quiet, brownout_blind and brownout_flag). The count covers the settling after a supply
+ramp only. After a dip of vdd below its range, or a restart of the bias from its zero-current
+state, the V-to-I converter overshoots and the detector passes the overshoot, so ready can rise
+while the threshold is still outside the trip-error row. The dip of the brown-out benches (2 us at
+0.5 V, tt) fails in this way. Flag is accurate once the reference has settled.
+
+In the brown-out bench the logic's inputs switch at half the nominal supply, so during a dip to
+0.5 V they read low whatever the detector does, and the row brownout_detector shows the detector's
+own output below half of the dipped supply.
+
+A warm reset with the reference steady blinds flag only for the short count. After rst_n rises, the
+reset synchroniser, the refgood synchroniser and the count take 132 edges (528 ns at 250 MHz) before
+ready and flag return (row warm_reset_flag).
 
 Clock gating
 ------------

@@ -51,7 +51,7 @@ the logic `gibrel_logic`.
 | test | input | CMOS | test mode; the DAC returns to the CODE pins as soon as it falls |
 | rst_n | input | CMOS | asynchronous reset, released through a synchroniser |
 | flag | output | CMOS, 20 fF | decision of the last edge, held by the SR latch, low while ready is low |
-| ready | output | CMOS | reference settled and one decision made |
+| ready | output | CMOS | high once the count after refgood has run out; after a supply ramp the reference has then settled and one decision has been made |
 | sdo | output | CMOS | read-out: start bit, trip bit, code MSB first, one bit a clock |
 | done | output | CMOS | read-out complete, high until test falls |
 
@@ -116,8 +116,8 @@ that run) list every row and the supply at each corner.
 | brownout_quiet, brownout_blind, brownout_flag (project's own) | no flag at 0.5x; none until ready, then high at 1.5x | met | tt | extracted core, divider and DAC, logic in Icarus | met |
 | brownout_detector, the detector's output below half the dipped vdd (project's own) | 1 | 1 | tt | extracted core, divider and DAC, logic in Icarus | met |
 | warm_reset_flag (project's own) | <= 534 ns | 524.6 ns | tt | extracted core, divider and DAC, logic in Icarus | met |
-| ready_cover, ready_cover_restart, slack of the RTL's count (504 ns) over the settling (project's own) | >= 0 | 20.4 ns, 356.3 ns | ff_hot, tt | extracted divider and DAC | met |
-| settle_load, settle_step, slack of the sequencer's waits over 5 and 3 time constants (project's own) | >= 0 | 2.6 ns, 3.2 ns (time constant 32.3 ns) | ss_cold | extracted core, divider and DAC | met |
+| ready_cover, ready_cover_restart, slack of the RTL's count (504 ns) over the settling after a supply ramp and after a bench switch has held vbn at 0 V with vbp and vcp low; from the bias's own zero-current state ready rises before the reference has settled (project's own) | >= 0 | 20.4 ns, 356.3 ns | ff_hot, tt | extracted divider and DAC | met |
+| settle_load, settle_step, slack of the sequencer's waits over 5 and 3 time constants, at tt, ss_cold and ff_hot (project's own) | >= 0 | 2.6 ns, 3.2 ns (time constant 32.3 ns) | ss_cold | extracted core, divider and DAC | met |
 | detector_ratio, copy of Iref through 11 Ru against 1.1 VREF (project's own) | <= 0.5 % | 0.156 % | ff_hot | extracted divider and DAC | met |
 | model_agreement_terms (project's own) | <= 0.2 mV | 0.079 mV | tt | model against extracted core, divider and DAC | met |
 | supply_current, vdd with the idle logic (project's own) | <= 250 uA | 197.6 uA (tt 140.6, ss_cold 115.3) | ff_hot | extracted core, divider and DAC | met |
