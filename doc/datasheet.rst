@@ -386,7 +386,7 @@ Once the supply returns, ready rises again after the synchroniser and the count 
 brownout_quiet, brownout_blind and brownout_flag). The count covers the settling after a supply
 ramp only. After a dip of vdd below its range, or a restart of the bias from its zero-current
 state, the V-to-I converter overshoots and the detector passes the overshoot, so ready can rise
-while the threshold is still outside the trip-error row. The dip of the brown-out benches (2 us at
+while the threshold is still outside the row trip_error. The dip of the brown-out benches (2 us at
 0.5 V, tt) fails in this way. Flag is accurate once the reference has settled.
 
 In the brown-out bench the logic's inputs switch at half the nominal supply, so during a dip to
