@@ -329,6 +329,13 @@ Logic bench read one code low with the shorter step wait
 Benches
 -------
 
+CI over its CPU budget on a slower machine
+   The clean-clone CI run of 2026-12-27 at commit 67699f6 took 193.2 min of CPU and 31.0 min wall,
+   against 116.6 min and 19.2 min at commit 442031f with the same benches. The machine ran single
+   benches at 1.4 to 1.9 times the CPU of the CPU table, so the budget of 180 min held only on a
+   faster machine, with 35 % margin. No fix is in yet. The benches need their clock edges cut
+   further, or the margin has to be measured on the slowest machine that CI uses.
+
 Latency probes in one transient disagreed at ff_hot
    To save the operating point and the discarded first edge of each probe, the nine probes of a
    latency step were run one clock period apart in one transient, the shunt returning to its low

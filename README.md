@@ -179,6 +179,13 @@ inside CI's 120 min on a machine with 2 cores. The last clean-clone `.ci/run` on
 19.2 min wall with 116.6 min of CPU (115.4 min user, 1.2 min sys), every configuration at SIGNOFF
 PASS, and `make run` in that clone printed the 16 trip points (-0.4 to -0.3 mV) in 38 s.
 
+The clean-clone `.ci/run` of commit 67699f6 on 2026-12-27, whose benches and circuits are those of
+e421eed, ran on a slower machine with 8 cores and an empty HOME. It exited 0 with every configuration
+at SIGNOFF PASS, in 31.0 min wall with 193.2 min of CPU (192.2 min user, 1.0 min sys), which is over
+the 30 min wall and 180 min of CPU that CI allows. On that machine, comp_delay and latency at tt, each
+run alone, took 37 s and 197 s of CPU (commit 674105d), against 19 s and 140 s in the CPU table with
+eight runs side by side. `make run` in that clone printed the 16 trip points (-0.4 to -0.3 mV) in 44 s.
+
 The datasheet's section "Sign-off run time" (`doc/cpu_table.rst`, made by `make cpu_table`) gives
 the CPU of every bench at every corner that its rows ask for, one run a core and eight side by side,
 with the clock edges that each run simulated. In its run of 2026-12-26 at commit 490dff7, whose
